@@ -1,0 +1,159 @@
+// Detection sequencer for the regal-echo channel.
+//
+// A 90-clock period counter sends tx at count 0 and opens the 3 ns gate at
+// count rng, once in each of 32 periods. After the 32nd gate we strobe the
+// comparator, then hold dump and az for 64 clocks while the integrator resets
+// and the servo trims. The range and gain are taken only when az begins, and
+// the next cycle waits for a gate at least 22 clocks after az ends.
+
+`timescale 1ps/1ps
+
+module sequencer (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic [6:0] rng,
+  input  logic [2:0] gain,
+  output logic       gate,
+  output logic       dump,
+  output logic       az,
+  output logic       strobe,
+  output logic       tx,
+  output logic [2:0] g
+);
+
+  localparam int unsigned LAST_COUNT = 89;
+  localparam int unsigned WINDOWS = 32;
+  localparam int unsigned AZ_CLOCKS = 64;
+  localparam int unsigned SETTLE_CLOCKS = 22;
+  localparam int unsigned STARTUP_PERIODS = 4;
+
+  // Period counter as a divide-by-8 prescaler and a 4-bit count of its
+  // carries, so no stage carries more than four bits. count = 8 high + low.
+  logic [2:0] low;
+  logic [3:0] high;
+  logic       period_end;
+
+  assign period_end = (high == 4'(LAST_COUNT / 8)) && (low == 3'(LAST_COUNT % 8));
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      low <= '0;
+      high <= '0;
+    end else if (period_end) begin
+      low <= '0;
+      high <= '0;
+    end else begin
+      low <= low + 3'd1;
+      if (low == 3'd7)
+        high <= high + 4'd1;
+    end
+  end
+
+  // Range and gain, taken in the first clock of az
+  logic [6:0] range_q;
+  logic [5:0] az_clocks;
+  logic       take_inputs;
+
+  assign take_inputs = az && (az_clocks == '0);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      range_q <= '0;
+      g <= '0;
+    end else if (take_inputs) begin
+      range_q <= (rng > 7'(LAST_COUNT)) ? 7'(LAST_COUNT) : rng;
+      g <= gain;
+    end
+  end
+
+  // Gate match, split as the counter is
+  logic match;
+
+  assign match = (high == range_q[6:3]) && (low == range_q[2:0]);
+
+  // Window count and the end of the cycle
+  // Outputs are registered, so every output lags the counter by one clock and
+  // the lag is the same for all of them.
+  logic [4:0] windows;
+  logic [3:0] tail;
+  logic [4:0] settle;
+  logic       armed;
+  logic       fire;
+  logic       last_fire;
+
+  assign armed = (settle == 5'(SETTLE_CLOCKS - 1));
+  assign fire = armed && match;
+  assign last_fire = fire && (windows == 5'(WINDOWS - 1));
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      windows <= '0;
+      tail <= '0;
+    end else begin
+      if (fire)
+        windows <= windows + 5'd1;
+      tail <= {tail[2:0], last_fire};
+    end
+  end
+
+  // Settle count after az
+  // It restarts on the last gate as well, so no gate can follow it before az.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      settle <= '0;
+    else if (az || last_fire || (tail != '0))
+      settle <= '0;
+    else if (!armed)
+      settle <= settle + 5'd1;
+  end
+
+  // Auto-zero, 4 periods from reset and 64 clocks after every cycle
+  logic       startup;
+  logic [1:0] startup_periods;
+  logic       az_end;
+
+  assign az_end = startup
+      ? (period_end && (startup_periods == 2'(STARTUP_PERIODS - 1)))
+      : (az_clocks == 6'(AZ_CLOCKS - 1));
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      startup <= 1'b1;
+      startup_periods <= '0;
+      az_clocks <= '0;
+      az <= 1'b1;
+      dump <= 1'b1;
+    end else begin
+      if (startup && period_end)
+        startup_periods <= startup_periods + 2'd1;
+
+      if (!az)
+        az_clocks <= '0;
+      else if (az_clocks != '1)
+        az_clocks <= az_clocks + 6'd1;
+
+      if (az && az_end) begin
+        startup <= 1'b0;
+        az <= 1'b0;
+        dump <= 1'b0;
+      end else if (tail[3]) begin
+        az <= 1'b1;
+        dump <= 1'b1;
+      end
+    end
+  end
+
+  // Output pulses
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      tx <= 1'b0;
+      gate <= 1'b0;
+      strobe <= 1'b0;
+    end else begin
+      tx <= (high == '0) && (low == '0);
+      gate <= fire;
+      strobe <= tail[1];
+    end
+  end
+
+endmodule

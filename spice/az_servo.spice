@@ -1,0 +1,45 @@
+* az_servo: hold caps, correction transconductor and hold common-mode loop
+
+.subckt az_servo vdd vss hp hn corrp corrn az vcm ib
+
+* control buffers
+XIA1N azb az vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XIA1P azb az vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+XIA2N azt azb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XIA2P azt azb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+
+* hold caps
+XCHP hp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, tau = C/gc near 25 ns
+XCHN hn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, tau = C/gc near 25 ns
+
+* correction transconductor gc
+XMB ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA input diode, wide for tail headroom at ss_cold
+XMTP gsp ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA tail
+XMTN gsn ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA tail
+XMGP corrp hp gsp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm near 130 uS at 10 uA
+XMGN corrn hn gsn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm near 130 uS at 10 uA
+XRG gsp gsn vss sky130_fd_pr__res_high_po w=0.35 l=33 $ 2 Rs, sets gc = 40 uS with the pair
+
+* hold common-mode loop, on only during az
+* The sense devices split each hold node equally between corrp and corrn, so
+* only the common mode is fed back. It is switched off outside az, so the CMFB
+* nulls the dump current without it and the hold common mode always returns
+* to vcm at the next az.
+XMST pt ib vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=7.38 ps=7.38 $ 4 uA tail
+XMSW pcs azt pt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail switch
+XMS1 corrp hp pcs vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the sense, hp into corrp
+XMS2 corrn hp pcs vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the sense, hp into corrn
+XMS3 corrp hn pcs vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the sense, hn into corrp
+XMS4 corrn hn pcs vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the sense, hn into corrn
+XMR prd vcm pcs vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference, as wide as the four sense devices
+XMRD prd prd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for the reference current
+XMRP corrp prd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the reference into corrp, cancels the sense at balance
+XMRN corrn prd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the reference into corrn, cancels the sense at balance
+
+* estimated wire loads
+Cgsp gsp vss 2f
+Cgsn gsn vss 2f
+Cpcs pcs vss 2f
+Cprd prd vss 2f
+
+.ends az_servo

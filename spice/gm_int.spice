@@ -1,0 +1,150 @@
+* gm_int: degenerated folded transconductor with three-way output steering
+
+.subckt gm_int vdd vss inp inn gate dump az intp intn hp hn dp dn corrp corrn vcmfb vcm ib
+
+* control buffers
+XIG1N gateb gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XIG1P gateb gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+XIG2N gt gateb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XIG2P gt gateb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+XIA1N azb az vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XIA1P azb az vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+XIA2N azt azb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XIA2P azt azb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+XID1N dumpb dump vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XID1P dumpb dump vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+XID2N dumpt dumpb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XID2P dumpt dumpb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+
+* overlap delays
+* Each steering path turns on with the undelayed control and off with the
+* delayed one, so X always has a conducting path (make before break).
+XDG1N gd1 gt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, slow stage
+XDG1P gd1 gt vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel, slow stage
+XDG2N gd2 gd1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, slow stage
+XDG2P gd2 gd1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel, slow stage
+XDG3N gd3 gd2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, slow stage
+XDG3P gd3 gd2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel, slow stage
+XDG4N gtd gd3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, slow stage
+XDG4P gtd gd3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel, slow stage
+XDA1N ad1 azt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, slow stage
+XDA1P ad1 azt vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel, slow stage
+XDA2N ad2 ad1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, slow stage
+XDA2P ad2 ad1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel, slow stage
+XDA3N ad3 ad2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, slow stage
+XDA3P ad3 ad2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel, slow stage
+XDA4N azd ad3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, slow stage
+XDA4P azd ad3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel, slow stage
+
+* steering decode
+XNI1N inton_b gt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR pull-down
+XNI2N inton_b gtd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR pull-down
+XNI1P ni gt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pull-up, twice the inverter width
+XNI2P inton_b gtd ni vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pull-up, twice the inverter width
+XII1N inton inton_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XII1P inton inton_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+XNH1N holdon_b azt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR pull-down
+XNH2N holdon_b azd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR pull-down
+XNH1P nh azt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pull-up, twice the inverter width
+XNH2P holdon_b azd nh vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pull-up, twice the inverter width
+XIH1N holdon holdon_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XIH1P holdon holdon_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+* dumpon = not (gt gtd + azt azd)
+XAD1N dumpon gt ng1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-down, twice the inverter width
+XAD2N ng1 gtd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-down, twice the inverter width
+XAD3N dumpon azt na1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-down, twice the inverter width
+XAD4N na1 azd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-down, twice the inverter width
+XAD1P np1 gt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pull-up, twice the inverter width
+XAD2P np1 gtd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pull-up, twice the inverter width
+XAD3P dumpon azt np1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pull-up, twice the inverter width
+XAD4P dumpon azd np1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pull-up, twice the inverter width
+XIX1N dumpon_b dumpon vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XIX1P dumpon_b dumpon vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+
+* steering gate drivers
+* The NMOS steering gates swing between vss and vcn, the PMOS ones between vcp
+* and vdd, so the on level of every steering device is a bias voltage.
+XRNIN ngi inton_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the gate to vss
+XRNIP ngi inton_b vcn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls the gate to vcn
+XRNHN ngh holdon_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the gate to vss
+XRNHP ngh holdon_b vcn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls the gate to vcn
+XRNDN ngd dumpon_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the gate to vss
+XRNDP ngd dumpon_b vcn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls the gate to vcn
+XRPIN pgi inton vcp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls the gate to vcp, little overdrive at ss
+XRPIP pgi inton vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls the gate to vdd
+XRPHN pgh holdon vcp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls the gate to vcp, little overdrive at ss
+XRPHP pgh holdon vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls the gate to vdd
+XRPDN pgd dumpon vcp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls the gate to vcp, little overdrive at ss
+XRPDP pgd dumpon vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls the gate to vdd
+
+* bias
+XMB ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA input diode, 2.5 uA/um
+XMBP vbp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA into the PMOS diode
+XMPB vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.5 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 10 uA diode, unit of the top sources
+XMBC vcp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA through the vcp replica
+XMCP vcp vcp fref vdd sky130_fd_pr__pfet_01v8_lvt w=2.67 l=0.5 ad=0.774 as=0.774 pd=5.92 ps=5.92 $ replica of a PMOS steering device at its current density
+XRCP vdd fref vss sky130_fd_pr__res_high_po w=0.35 l=23.5 $ 25 kohm, holds the replica source 0.25 V below vdd like X
+XMPN vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.5 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 10 uA into the vcn replica
+XMCN vcn vcn xref vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.5 ad=0.386 as=0.386 pd=3.24 ps=3.24 $ replica of an NMOS steering device at its current density
+XRCN xref vss vss sky130_fd_pr__res_high_po w=0.35 l=28.6 $ 30 kohm, holds the replica source 0.3 V above vss like X
+XCVCN vcn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, supplies the steering gate charge
+XCVCP vcp vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, supplies the steering gate charge
+
+* input pair, cross-coupled to the folding nodes so that intp follows inp
+XMTP sp ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 40 uA tail, 4 units
+XMTN sn ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 40 uA tail, 4 units
+XMIP corrn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm near 0.6 mS at 40 uA, small beside 1/Rs
+XMIN corrp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm near 0.6 mS at 40 uA, small beside 1/Rs
+XRDEG sp sn vss sky130_fd_pr__res_high_po w=0.35 l=14.6 $ 2 Rs, sets Gm = 100 uS with the pair
+
+* top sources
+XMFP corrp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=39 l=0.5 ad=11.31 as=11.31 pd=78.58 ps=78.58 $ fixed part, about 63 uA at the low Vds of X, so the CMFB half sits at 20 uA
+XMFN corrn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=39 l=0.5 ad=11.31 as=11.31 pd=78.58 ps=78.58 $ fixed part, about 63 uA at the low Vds of X, so the CMFB half sits at 20 uA
+XMQP corrp vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.5 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ 20 uA set by the CMFB, 2 units
+XMQN corrn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.5 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ 20 uA set by the CMFB, 2 units
+
+* bottom sinks
+XMKP xnp ib vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 30 uA, 3 units
+XMKN xnn ib vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 30 uA, 3 units
+
+* steering, PMOS common-gate devices from corrp and corrn
+XPIP intp pgi corrp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 30 uA, lvt for headroom at ss_cold
+XPHP hp pgh corrp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the integration path so X stays put
+XPDP dp pgd corrp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the integration path so X stays put
+XPIN intn pgi corrn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 30 uA, lvt for headroom at ss_cold
+XPHN hn pgh corrn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the integration path so X stays put
+XPDN dn pgd corrn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the integration path so X stays put
+
+* steering, NMOS common-gate devices from xnp and xnn
+XNIP intp ngi xnp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 30 uA, small gate charge
+XNHP hp ngh xnp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the integration path so X stays put
+XNDP dp ngd xnp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the integration path so X stays put
+XNIN intn ngi xnn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 30 uA, small gate charge
+XNHN hn ngh xnn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the integration path so X stays put
+XNDN dn ngd xnn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the integration path so X stays put
+
+* integration caps and reset
+XCIP intp vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF integration cap
+XCIN intn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF integration cap
+XSPN intp dumpt vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset, settles 2 pF in a few ns
+XSPP intp dumpb vcm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset, carries the switch near mid-supply
+XSNN intn dumpt vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset, settles 2 pF in a few ns
+XSNP intn dumpb vcm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset, carries the switch near mid-supply
+
+* estimated wire loads
+Csp sp vss 3f
+Csn sn vss 3f
+Cxnp xnp vss 5f
+Cxnn xnn vss 5f
+Ccorrp corrp vss 5f
+Ccorrn corrn vss 5f
+Cngi ngi vss 3f
+Cngh ngh vss 3f
+Cngd ngd vss 3f
+Cpgi pgi vss 3f
+Cpgh pgh vss 3f
+Cpgd pgd vss 3f
+Cfref fref vss 2f
+Cxref xref vss 2f
+
+.ends gm_int

@@ -1,0 +1,93 @@
+* vga_stage1: AC-coupled cascoded pair, g2 switches degeneration, g0 switches a load shunt
+
+.subckt vga_stage1 vdd vss inp inn tie g2 g0 outp outn vcmi ib
+
+* control buffers
+XI1N tieb tie vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XI1P tieb tie vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+XI2N tiet tieb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XI2P tiet tieb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+XI3N g2b g2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XI3P g2b g2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+XI4N g2t g2b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the wide degeneration switch
+XI4P g2t g2b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the wide degeneration switch
+XI5N g0b g0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XI5P g0b g0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+XI6N g0t g0b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XI6P g0t g0b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+
+* input coupling
+XCCP inp cp sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72 $ 4 pF, over ten times the input capacitance
+XCCN inn cn sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72 $ 4 pF, over ten times the input capacitance
+XRCP cp vcmi vss sky130_fd_pr__res_high_po w=0.35 l=214.4 $ 200 kohm, high-pass near 0.2 MHz
+XRCN cn vcmi vss sky130_fd_pr__res_high_po w=0.35 l=214.4 $ 200 kohm, high-pass near 0.2 MHz
+
+* series switches and tie
+* During tie the gates leave the coupling caps and go to vcmi, so an echo that
+* arrives just before tie falls is not stored on the caps' inner plates.
+XSPN cp tieb gp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ series switch, small to keep the input capacitance down
+XSPP cp tiet gp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ series switch, carries the slow corners
+XSNN cn tieb gn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ series switch, small to keep the input capacitance down
+XSNP cn tiet gn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ series switch, carries the slow corners
+XTPN gp tiet vcmi vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tie, settles the gates in a few ns
+XTPP gp tieb vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tie, settles the gates in a few ns
+XTNN gn tiet vcmi vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tie, settles the gates in a few ns
+XTNP gn tieb vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tie, settles the gates in a few ns
+
+* input pair and cascodes
+XM1P xn gp sp vss sky130_fd_pr__nfet_01v8_lvt w=132 l=0.25 ad=38.3 as=38.3 pd=264.6 ps=264.6 $ 55 bias replica units, 0.71 mA at tt
+XM1N xp gn sn vss sky130_fd_pr__nfet_01v8_lvt w=132 l=0.25 ad=38.3 as=38.3 pd=264.6 ps=264.6 $ 55 bias replica units, 0.71 mA at tt
+XM2P outn vcas xn vss sky130_fd_pr__nfet_01v8_lvt w=132 l=0.15 ad=38.3 as=38.3 pd=264.6 ps=264.6 $ cascode, removes the Miller part of the input capacitance
+XM2N outp vcas xp vss sky130_fd_pr__nfet_01v8_lvt w=132 l=0.15 ad=38.3 as=38.3 pd=264.6 ps=264.6 $ cascode, removes the Miller part of the input capacitance
+
+* degeneration
+XRS sp sn vss sky130_fd_pr__res_high_po w=2.85 l=7.776 $ 1030 ohm between the split tails, carries no DC
+XRPA1 sp dp vss sky130_fd_pr__res_high_po w=5.73 l=0.547 $ four in parallel, 26 ohm half of the g2 branch
+XRPA2 sp dp vss sky130_fd_pr__res_high_po w=5.73 l=0.547 $ four in parallel, 26 ohm half of the g2 branch
+XRPA3 sp dp vss sky130_fd_pr__res_high_po w=5.73 l=0.547 $ four in parallel, 26 ohm half of the g2 branch
+XRPA4 sp dp vss sky130_fd_pr__res_high_po w=5.73 l=0.547 $ four in parallel, 26 ohm half of the g2 branch
+XSD dp g2t dn vss sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 ad=43.5 as=43.5 pd=300.6 ps=300.6 $ about 7 ohm at 0.25 V, counted in the g2 branch
+XRPB1 dn sn vss sky130_fd_pr__res_high_po w=5.73 l=0.547 $ four in parallel, 26 ohm half of the g2 branch
+XRPB2 dn sn vss sky130_fd_pr__res_high_po w=5.73 l=0.547 $ four in parallel, 26 ohm half of the g2 branch
+XRPB3 dn sn vss sky130_fd_pr__res_high_po w=5.73 l=0.547 $ four in parallel, 26 ohm half of the g2 branch
+XRPB4 dn sn vss sky130_fd_pr__res_high_po w=5.73 l=0.547 $ four in parallel, 26 ohm half of the g2 branch
+
+* tails
+XMD ib ib vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ ib_vga1 diode, 25 uA at tt
+XMTP sp ib vss vss sky130_fd_pr__nfet_01v8 w=180 l=0.5 ad=52.2 as=52.2 pd=360.6 ps=360.6 $ 30 times the diode
+XMTN sn ib vss vss sky130_fd_pr__nfet_01v8 w=180 l=0.5 ad=52.2 as=52.2 pd=360.6 ps=360.6 $ 30 times the diode
+
+* cascode bias
+XMCM pcb ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a third of the diode
+XMCD pcb pcb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for output resistance
+XMCO vcas pcb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMCD
+XMCR vcas vcas ncr vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.25 ad=0.7 as=0.7 pd=5.38 ps=5.38 $ bias replica unit, pair current density
+XRCR ncr vss vss sky130_fd_pr__res_high_po w=0.69 l=136.88 $ 65 kohm, puts vcas about 0.22 V above vcmi
+
+* loads
+XRLP vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=5.496 $ 770 ohm, 0.55 V drop at tt
+XRLN vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=5.496 $ 770 ohm, 0.55 V drop at tt
+
+* g0 shunt, on when g0 is low
+XRHP outp hp vss sky130_fd_pr__res_high_po w=2.85 l=12.372 $ 1554 ohm, half of the g0 shunt
+XSHN hp g0b hn vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6 $ transmission gate, under 120 ohm at every corner
+XSHP hp g0t hn vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=29 as=29 pd=200.6 ps=200.6 $ transmission gate, under 120 ohm at every corner
+XRHN hn outn vss sky130_fd_pr__res_high_po w=2.85 l=12.372 $ 1554 ohm, half of the g0 shunt
+
+* estimated wire loads
+Ccp cp vss 5f $ estimated wire load
+Ccn cn vss 5f $ estimated wire load
+Cgp gp vss 5f $ estimated wire load
+Cgn gn vss 5f $ estimated wire load
+Csp sp vss 5f $ estimated wire load
+Csn sn vss 5f $ estimated wire load
+Cxp xp vss 5f $ estimated wire load
+Cxn xn vss 5f $ estimated wire load
+Cdp dp vss 5f $ estimated wire load
+Cdn dn vss 5f $ estimated wire load
+Chp hp vss 5f $ estimated wire load
+Chn hn vss 5f $ estimated wire load
+Cib ib vss 5f $ estimated wire load
+Cvcas vcas vss 10f $ estimated wire load
+Cpcb pcb vss 5f $ estimated wire load
+.ends vga_stage1

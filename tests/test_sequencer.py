@@ -1,0 +1,69 @@
+"""Sequencer testbench under Icarus."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "rtl" / "sequencer.sv"
+BENCH = ROOT / "tests" / "cases" / "sequencer_tb.sv"
+
+
+def run_bench(work, design=DESIGN):
+    """Compile and run the testbench, return its printed figures and output."""
+    iverilog = shutil.which("iverilog")
+    vvp = shutil.which("vvp")
+    if iverilog is None or vvp is None:
+        pytest.fail("iverilog and vvp must be on PATH to run the sequencer testbench")
+
+    image = work / "sequencer_tb.vvp"
+    subprocess.run([iverilog, "-g2012", "-o", str(image), str(design), str(BENCH)],
+                   check=True, capture_output=True, text=True)
+    run = subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True,
+                         timeout=300, cwd=work)
+    figures = {name: int(value)
+               for name, value in re.findall(r"^(\w+) = (\d+)$", run.stdout, re.MULTILINE)}
+    for name in ("checks", "failures", "unknown_outputs"):
+        assert name in figures, f"testbench printed no {name}:\n{run.stdout[-2000:]}"
+    return figures, run.stdout
+
+
+def planted(work, old, new):
+    """Copy the design with one deliberate bug, for showing that the bench catches it."""
+    source = DESIGN.read_text()
+    assert old in source, f"planted bug no longer applies: {old!r}"
+    copy = work / "sequencer_bug.sv"
+    copy.write_text("// deliberate test bug, planted by tests/test_sequencer.py\n"
+                    + source.replace(old, new, 1))
+    return copy
+
+
+def test_sequencer_passes(tmp_path):
+    figures, output = run_bench(tmp_path)
+    assert figures["failures"] == 0, output[-3000:]
+    assert figures["unknown_outputs"] == 0
+    assert figures["checks"] >= 100_000
+    assert "PASS" in output.splitlines()
+
+
+def test_early_gate_is_caught(tmp_path):
+    # a settle of 21 clocks lets the 23 to 22 step gate one clock too early
+    bug = planted(tmp_path, "SETTLE_CLOCKS - 1", "SETTLE_CLOCKS - 2")
+    figures, _ = run_bench(tmp_path, bug)
+    assert figures["failures"] > 0
+
+
+def test_range_taken_mid_cycle_is_caught(tmp_path):
+    bug = planted(tmp_path, "end else if (take_inputs) begin", "end else if (take_inputs || tx) begin")
+    figures, _ = run_bench(tmp_path, bug)
+    assert figures["failures"] > 0
+
+
+def test_unknown_output_is_caught(tmp_path):
+    bug = planted(tmp_path, "dump <= 1'b0;", "dump <= 1'bx;")
+    figures, _ = run_bench(tmp_path, bug)
+    assert figures["unknown_outputs"] > 0
+    assert figures["failures"] > 0
