@@ -28,7 +28,7 @@ XMP2 pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58
 * loop outputs
 XMPV1 ib_vga1 pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=4 ad=10.4 as=10.4 pd=72.58 ps=72.58 $ three loop units, 25 uA at tt
 XMPV2 ib_vga2 pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ two loop units, 17 uA at tt
-XMPX vcmi pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one loop unit for vcmi
+XMPX vcmi pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=4 ad=10.4 as=10.4 pd=72.58 ps=72.58 $ three loop units, so vcmi recharges the coupling caps quickly at start-up
 
 * start-up
 * With no loop current nd1 is low, so MSN is off, MSP pulls st high and MSI
@@ -40,8 +40,14 @@ Cst st vss 2f $ estimated wire load
 
 * VGA input common mode
 * vcmi is a pair-density Vgs above 0.3 V, which sets the stage 1 tail headroom.
-XMNX vcmi vcmi nx vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.25 ad=0.7 as=0.7 pd=5.38 ps=5.38 $ replica unit, same body bias as the stage 1 pair
-XRX nx vss vss sky130_fd_pr__res_high_po w=0.69 l=64 $ 30 kohm, sets the stage 1 tail headroom near 0.25 V
+* Three units drive it, because the coupling caps draw about 9 uA from it
+* through their 200 kohm resistors at start-up.
+XMNX1 vcmi vcmi nx vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.25 ad=0.7 as=0.7 pd=5.38 ps=5.38 $ replica unit, same body bias as the stage 1 pair
+XMNX2 vcmi vcmi nx vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.25 ad=0.7 as=0.7 pd=5.38 ps=5.38 $ replica unit, same body bias as the stage 1 pair
+XMNX3 vcmi vcmi nx vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.25 ad=0.7 as=0.7 pd=5.38 ps=5.38 $ replica unit, same body bias as the stage 1 pair
+XRX1 nx vss vss sky130_fd_pr__res_high_po w=0.69 l=64 $ three 30 kohm in parallel for three units, sets the stage 1 tail headroom near 0.25 V
+XRX2 nx vss vss sky130_fd_pr__res_high_po w=0.69 l=64 $ three 30 kohm in parallel for three units, sets the stage 1 tail headroom near 0.25 V
+XRX3 nx vss vss sky130_fd_pr__res_high_po w=0.69 l=64 $ three 30 kohm in parallel for three units, sets the stage 1 tail headroom near 0.25 V
 XCX vcmi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF decoupling
 
 * integrator common mode, 0.55 of vdd
