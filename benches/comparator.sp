@@ -14,7 +14,7 @@ Rthn refn_s refn 100
 * integrator output stand-in
 * Strobe k rises at 6k+3 ns.  Strobes 0 to 8 see fixed levels, 5 mV either side
 * of the threshold at three common modes, then a full-scale pair.  Strobes 9 to
-* 69 see a triangle of 1 mV a strobe from vth-30 mV up to vth+30 mV and back, so
+* 129 see a triangle of 1 mV a strobe from vth-30 mV up to vth+30 mV and back, so
 * det trips once on the way up and once on the way down.
 Vdiff d 0 pwl(0 {vth-5m}
 + 6.5n {vth-5m} 7n {vth+5m} 12.5n {vth+5m} 13n {vth-5m}
@@ -72,7 +72,6 @@ meas tran t_rise when v(strobe)=half rise=2
 meas tran t_det when v(det)=half rise=1
 let decide_ps = (t_det - t_rise)*1e12
 print decide_ps
-rusage cputime
 
 * trip points on the triangle
 * The strobe that sets det sits at the first level past the trip, so the trip is

@@ -1,10 +1,9 @@
-// Detection sequencer for the regal-echo channel.
-//
-// A 90-clock period counter sends tx at count 0 and opens the 3 ns gate at
-// count rng, once in each of 32 periods. After the 32nd gate we strobe the
-// comparator, then hold dump and az for 64 clocks while the integrator resets
-// and the servo trims. The range and gain are taken only when az begins, and
-// the next cycle waits for a gate at least 22 clocks after az ends.
+// The sequencer runs the detection cycle of the channel from a 3 ns clock.
+// A 90-clock period counter sends tx at count 0 and opens the gate at count
+// rng in 32 consecutive periods. After the 32nd gate it strobes the comparator,
+// then holds dump and az for 64 clocks while the integrator resets and the
+// servo trims. Range and gain are taken only as az begins, and the next cycle
+// waits for a gate at least 22 clocks after az ends.
 
 `timescale 1ps/1ps
 
@@ -50,11 +49,18 @@ module sequencer (
   end
 
   // Range and gain, taken in the first clock of az
+  // The load enable is its own flop, set with az, to keep it off the az
+  // compare path.
   logic [6:0] range_q;
-  logic [5:0] az_clocks;
   logic       take_inputs;
+  logic [3:0] tail;
 
-  assign take_inputs = az && (az_clocks == '0);
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      take_inputs <= 1'b1;
+    else
+      take_inputs <= tail[3];
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -66,32 +72,42 @@ module sequencer (
     end
   end
 
-  // Gate match, split as the counter is
+  // Gate match, registered
+  // Every output goes through the same two flops after the counter, so their
+  // relative timing holds and no compare shares a clock with the control logic.
   logic match;
 
-  assign match = (high == range_q[6:3]) && (low == range_q[2:0]);
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      match <= 1'b0;
+    else
+      match <= (high == range_q[6:3]) && (low == range_q[2:0]);
+  end
 
   // Window count and the end of the cycle
-  // Outputs are registered, so every output lags the counter by one clock and
-  // the lag is the same for all of them.
   logic [4:0] windows;
-  logic [3:0] tail;
+  logic       final_window;
   logic [4:0] settle;
   logic       armed;
   logic       fire;
   logic       last_fire;
+  logic       az_state;
+  logic       clear;
 
-  assign armed = (settle == 5'(SETTLE_CLOCKS - 1));
   assign fire = armed && match;
-  assign last_fire = fire && (windows == 5'(WINDOWS - 1));
+  assign last_fire = fire && final_window;
+  assign clear = az_state || last_fire || (tail != '0);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       windows <= '0;
+      final_window <= 1'b0;
       tail <= '0;
     end else begin
-      if (fire)
+      if (fire) begin
         windows <= windows + 5'd1;
+        final_window <= (windows == 5'(WINDOWS - 2));
+      end
       tail <= {tail[2:0], last_fire};
     end
   end
@@ -99,15 +115,22 @@ module sequencer (
   // Settle count after az
   // It restarts on the last gate as well, so no gate can follow it before az.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
+    if (!rst_n) begin
       settle <= '0;
-    else if (az || last_fire || (tail != '0))
+      armed <= 1'b0;
+    end else if (clear) begin
       settle <= '0;
-    else if (!armed)
+      armed <= 1'b0;
+    end else if (!armed) begin
       settle <= settle + 5'd1;
+      armed <= (settle == 5'(SETTLE_CLOCKS - 2));
+    end
   end
 
   // Auto-zero, 4 periods from reset and 64 clocks after every cycle
+  // az_state is an internal copy of az, so the output flops drive only the
+  // pins.
+  logic [5:0] az_clocks;
   logic       startup;
   logic [1:0] startup_periods;
   logic       az_end;
@@ -121,36 +144,43 @@ module sequencer (
       startup <= 1'b1;
       startup_periods <= '0;
       az_clocks <= '0;
+      az_state <= 1'b1;
       az <= 1'b1;
       dump <= 1'b1;
     end else begin
       if (startup && period_end)
         startup_periods <= startup_periods + 2'd1;
 
-      if (!az)
+      if (!az_state)
         az_clocks <= '0;
       else if (az_clocks != '1)
         az_clocks <= az_clocks + 6'd1;
 
-      if (az && az_end) begin
+      if (az_state && az_end) begin
         startup <= 1'b0;
+        az_state <= 1'b0;
         az <= 1'b0;
         dump <= 1'b0;
       end else if (tail[3]) begin
-        az <= 1'b1;
+        az_state <= 1'b1;
+          az <= 1'b1;
         dump <= 1'b1;
       end
     end
   end
 
   // Output pulses
+  logic period_start;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      period_start <= 1'b0;
       tx <= 1'b0;
       gate <= 1'b0;
       strobe <= 1'b0;
     end else begin
-      tx <= (high == '0) && (low == '0);
+      period_start <= (high == '0) && (low == '0);
+      tx <= period_start;
       gate <= fire;
       strobe <= tail[1];
     end

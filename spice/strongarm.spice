@@ -2,52 +2,61 @@
 
 .subckt strongarm vdd vss inp inn refp refn strobe det
 
-* strobe buffer
-* clkb drives little, clk drives the tail and four precharge gates
-Xbufn1 clkb strobe vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ first stage, light load on the wire
+* strobe buffers
+Xbufn1 clkb strobe vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ light load on the strobe wire
 Xbufp1 clkb strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ 2x nmos for balanced edges
-Xbufn2 clk clkb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ drives tail and precharge gates in under 100 ps
+Xbufn2 clk clkb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ four precharge gates in under 100 ps
 Xbufp2 clk clkb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 2x nmos for balanced edges
 
+* delayed tail clock
+* The tail turns on two gate delays after the precharge devices turn off.
+* Without the delay the precharge pmos fought the pairs for a moment set by
+* their own threshold mismatch, and the offset grew to 9 mV sigma.
+Xbufn3 clkdb clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one gate delay, small load on clk
+Xbufp3 clkdb clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2x nmos for balanced edges
+Xbufn4 clkd clkdb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ drives the tail gate in under 100 ps
+Xbufp4 clkd clkdb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 2x nmos for balanced edges
+
 * tail
-Xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ keeps tail near vss so the pairs keep headroom at 1.62 V
+Xtail tail clkd vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ keeps tail near vss so the pairs keep headroom at 1.62 V
 
 * input pairs
 * Side x carries inp and refn, side y carries inn and refp, so the decision is
 * the sign of (inp - inn) - (refp - refn).  All four devices are equal and
 * separate, because each one adds its own threshold mismatch to the offset.
-Xinp nx inp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ Pelgrom: 4 x 5.46 mV um / sqrt(10 um2) gives 3.5 mV sigma
-Xinn ny inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ matched to Xinp
-Xrefn nx refn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ equal to the signal pair so the threshold is weighted 1:1
-Xrefp ny refp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ matched to Xrefn
+Xinp nx inp tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ Pelgrom: 2 x 5.46 mV um / sqrt(16 um2) gives 2.7 mV sigma
+Xinn ny inn tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ matched to Xinp
+Xrefn nx refn tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ equal to the signal pair so the threshold is weighted 1:1
+Xrefp ny refp tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ matched to Xrefn
 
 * threshold hold caps
 * The strobe kicks the pair gates down by some 20 mV.  The integration caps
-* hold inp and inn, so refp and refn get equal caps to move by the same amount;
-* with a stiff threshold source the common modes parted and the trip moved 7 mV.
+* hold inp and inn, so refp and refn get equal caps to move by the same amount.
+* With a stiff threshold source the common modes parted and the trip moved 7 mV.
 Xcrefp refp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=33  $ 2 pF, equal to one integration cap
 Xcrefn refn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=33  $ 2 pF, equal to one integration cap
 
 * regenerative latch
-Xlnx outx outy nx vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long enough to keep its offset well under the pairs'
-Xlny outy outx ny vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matched to Xlnx
-Xlpx outx outy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ pull-up of the latch, sized as the nmos
-Xlpy outy outx vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matched to Xlpx
+Xlnx outx outy nx vss sky130_fd_pr__nfet_01v8 w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 1.2 um2 keeps its share of the offset under the pairs'
+Xlny outy outx ny vss sky130_fd_pr__nfet_01v8 w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ matched to Xlnx
+Xlpx outx outy vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 1.2 um2, larger slowed precharge in 3 ns
+Xlpy outy outx vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ matched to Xlpx
 
 * precharge while strobe is low
-Xpox outx clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ resets outx within the 3 ns low time
-Xpoy outy clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as Xpox
-Xpnx nx clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clears the drain nodes so no decision is remembered
-Xpny ny clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as Xpnx
+Xpox outx clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ resets outx well inside the 3 ns low time
+Xpoy outy clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matched to Xpox
+Xpnx nx clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ clears the drain nodes so no decision is remembered
+Xpny ny clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matched to Xpnx
 
 * isolation inverters
-* The latch below loads its inputs differently in each state, which gave 24 mV
-* of hysteresis when it hung on outx and outy directly.  These inverters see
-* the same state at every strobe, so the load on outx and outy stays equal.
-Xsxn sx outx vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ small load on the latch output
-Xsxp sx outx vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2x nmos for balanced edges
-Xsyn sy outy vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ matched to Xsxn
-Xsyp sy outy vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matched to Xsxp
+* Both latch outputs dip to about 0.9 V before they part, so these trip low
+* (near 0.55 V) to keep the output latch from seeing set and reset together.
+* They also give outx and outy a load that never depends on the last decision;
+* the latch hung on them directly gave 24 mV of hysteresis.
+Xsxn sx outx vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ strong pull-down sets the low trip point
+Xsxp sx outx vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68  $ weak pull-up sets the low trip point
+Xsyn sy outy vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matched to Xsxn
+Xsyp sy outy vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68  $ matched to Xsxp
 
 * output latch
 * sx rises when the echo wins and sets q.  Both low is hold.
@@ -61,21 +70,23 @@ Xqp1 qm sy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 Xqp2 q qb qm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pull-up, 4x nmos
 
 * output driver
-Xdetn det qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the wire to the pad
+Xdetn det qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the output wire
 Xdetp det qb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2x nmos for balanced edges
 
 * estimated wire loads
 Cw_clkb clkb vss 2f  $ estimated wire load
 Cw_clk clk vss 5f  $ estimated wire load
+Cw_clkdb clkdb vss 1f  $ estimated wire load
+Cw_clkd clkd vss 3f  $ estimated wire load
 Cw_tail tail vss 3f  $ estimated wire load
 Cw_nx nx vss 2f  $ estimated wire load
 Cw_ny ny vss 2f  $ estimated wire load
 Cw_outx outx vss 2f  $ estimated wire load
 Cw_outy outy vss 2f  $ estimated wire load
-Cw_q q vss 1f  $ estimated wire load
-Cw_qb qb vss 1f  $ estimated wire load
 Cw_sx sx vss 1f  $ estimated wire load
 Cw_sy sy vss 1f  $ estimated wire load
+Cw_q q vss 1f  $ estimated wire load
+Cw_qb qb vss 1f  $ estimated wire load
 Cw_qm qm vss 0.5f  $ estimated wire load
 Cw_qbm qbm vss 0.5f  $ estimated wire load
 

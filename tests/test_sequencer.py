@@ -51,7 +51,7 @@ def test_sequencer_passes(tmp_path):
 
 def test_early_gate_is_caught(tmp_path):
     # a settle of 21 clocks lets the 23 to 22 step gate one clock too early
-    bug = planted(tmp_path, "SETTLE_CLOCKS - 1", "SETTLE_CLOCKS - 2")
+    bug = planted(tmp_path, "SETTLE_CLOCKS - 2", "SETTLE_CLOCKS - 3")
     figures, _ = run_bench(tmp_path, bug)
     assert figures["failures"] > 0
 

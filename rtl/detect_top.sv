@@ -1,0 +1,62 @@
+// Sequencer wrapper for the detection testbench under d_cosim
+
+`timescale 1ps/1ps
+
+module detect_top #(
+  parameter int RANGE = 30,
+  parameter int GAIN = 7,
+  parameter int ECHO_DELAY = 250,
+  parameter int ECHO_WIDTH = 1000,
+  parameter int ECHO_GATES = 32
+) (
+  input  logic       tie,
+  output logic [7:0] controls
+);
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b1;
+  logic       gate, dump, az, strobe, tx;
+  logic [2:0] g;
+
+  // Clock and reset
+  // The clock lives here, so ngspice only steps where an output moves.
+  always #1500 clk = ~clk;
+
+  // Reset starts after ngspice has taken its first small steps; an output
+  // change before them is scheduled in the past and draws a warning.
+  initial begin
+    #1000 rst_n = 1'b0;
+    #9000 rst_n = 1'b1;
+  end
+
+  sequencer sequencer (
+    .clk(clk),
+    .rst_n(rst_n),
+    .rng(7'(RANGE)),
+    .gain(3'(GAIN)),
+    .gate(gate),
+    .dump(dump),
+    .az(az),
+    .strobe(strobe),
+    .tx(tx),
+    .g(g)
+  );
+
+  // Echo in the gates of the first cycle only
+  // ECHO_DELAY is counted from the rising gate. With 250 ps the pulse, late
+  // by the VGA delay, sits in the middle of the 3 ns window; at tt the
+  // integrated step falls by 2% at 0 ps and by 7% at 1 ns.
+  logic echo = 1'b0;
+  int   gates = 0;
+
+  always @(posedge gate) begin
+    if (gates < ECHO_GATES) begin
+      echo <= #(ECHO_DELAY) 1'b1;
+      echo <= #(ECHO_DELAY + ECHO_WIDTH) 1'b0;
+    end
+    gates <= gates + 1;
+  end
+
+  assign controls = {echo, g[2], g[1], g[0], strobe, az, dump, gate};
+
+endmodule
