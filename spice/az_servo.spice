@@ -9,23 +9,23 @@ XIA2N azt azb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XIA2P azt azb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
 
 * hold caps
-XCHP hp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, tau = C/gc near 25 ns
-XCHN hn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, tau = C/gc near 25 ns
+XCHP hp vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, tau = C/gc near 25 ns
+XCHN hn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, tau = C/gc near 25 ns
 
 * correction transconductor gc
 XMB ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA input diode, wide for tail headroom at ss_cold
-XMTP gsp ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA tail
-XMTN gsn ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA tail
-XMGP corrp hp gsp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm near 130 uS at 10 uA
-XMGN corrn hn gsn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm near 130 uS at 10 uA
-XRG gsp gsn vss sky130_fd_pr__res_high_po w=0.35 l=33 $ 2 Rs, sets gc = 40 uS with the pair
+XMTP gsp ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA tail, covers a 3-sigma untrimmed offset current
+XMTN gsn ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA tail, covers a 3-sigma untrimmed offset current
+XMGP corrp hp gsp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm near 250 uS at 20 uA
+XMGN corrn hn gsn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm near 250 uS at 20 uA
+XRG gsp gsn vss sky130_fd_pr__res_high_po w=0.35 l=14.3 $ 2 Rs, sets gc = 80 uS with the pair, twice the plan so that g_o/gc halves
 
 * hold common-mode loop, on only during az
 * The sense devices split each hold node equally between corrp and corrn, so
 * only the common mode is fed back. It is switched off outside az, so the CMFB
 * nulls the dump current without it and the hold common mode always returns
 * to vcm at the next az.
-XMST pt ib vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=7.38 ps=7.38 $ 4 uA tail
+XMST pt ib vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 8 uA tail
 XMSW pcs azt pt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail switch
 XMS1 corrp hp pcs vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the sense, hp into corrp
 XMS2 corrn hp pcs vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the sense, hp into corrn

@@ -19,65 +19,73 @@ XID2P dumpt dumpb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 * overlap delays
 * Each steering path turns on with the undelayed control and off with the
 * delayed one, so X always has a conducting path (make before break).
-XDG1N gd1 gt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow, adds about 0.1 ns
-XDG1P gd1 gt vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ narrow, adds about 0.1 ns
-XDG2N gtd gd1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow, adds about 0.1 ns
-XDG2P gtd gd1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ narrow, adds about 0.1 ns
-XDA1N ad1 azt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow, adds about 0.1 ns
-XDA1P ad1 azt vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ narrow, adds about 0.1 ns
-XDA2N azd ad1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow, adds about 0.1 ns
-XDA2P azd ad1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ narrow, adds about 0.1 ns
+XDG1N gd1 gt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow, about 80 ps a stage
+XDG1P gd1 gt vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ narrow, about 80 ps a stage
+XDG2N gd2 gd1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow, about 80 ps a stage
+XDG2P gd2 gd1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ narrow, about 80 ps a stage
+XDG3N gd3 gd2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow, about 80 ps a stage
+XDG3P gd3 gd2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ narrow, about 80 ps a stage
+XDG4N gtd gd3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow, about 80 ps a stage
+XDG4P gtd gd3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ narrow, about 80 ps a stage
+XDA1N ad1 azt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow, about 80 ps a stage
+XDA1P ad1 azt vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ narrow, about 80 ps a stage
+XDA2N ad2 ad1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow, about 80 ps a stage
+XDA2P ad2 ad1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ narrow, about 80 ps a stage
+XDA3N ad3 ad2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow, about 80 ps a stage
+XDA3P ad3 ad2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ narrow, about 80 ps a stage
+XDA4N azd ad3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow, about 80 ps a stage
+XDA4P azd ad3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ narrow, about 80 ps a stage
 
 * steering decode
-XNI1N inton_b gt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR pull-down
-XNI2N inton_b gtd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR pull-down
-XNI1P ni gt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pull-up, twice the inverter width
-XNI2P inton_b gtd ni vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pull-up, twice the inverter width
-XII1N inton inton_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
-XII1P inton inton_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
-XNH1N holdon_b azt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR pull-down
-XNH2N holdon_b azd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR pull-down
-XNH1P nh azt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pull-up, twice the inverter width
-XNH2P holdon_b azd nh vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pull-up, twice the inverter width
-XIH1N holdon holdon_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
-XIH1P holdon holdon_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+XNI1N inton_b gt vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR pull-down
+XNI2N inton_b gtd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR pull-down
+XNI1P ni gt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pull-up, sized for the driver load
+XNI2P inton_b gtd ni vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pull-up, sized for the driver load
+XII1N inton inton_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the steering drivers
+XII1P inton inton_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS for mobility
+XNH1N holdon_b azt vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR pull-down
+XNH2N holdon_b azd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR pull-down
+XNH1P nh azt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pull-up, sized for the driver load
+XNH2P holdon_b azd nh vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pull-up, sized for the driver load
+XIH1N holdon holdon_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the steering drivers
+XIH1P holdon holdon_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS for mobility
 * dumpon = not (gt gtd + azt azd)
-XAD1N dumpon gt ng1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-down, twice the inverter width
-XAD2N ng1 gtd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-down, twice the inverter width
-XAD3N dumpon azt na1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-down, twice the inverter width
-XAD4N na1 azd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-down, twice the inverter width
-XAD1P np1 gt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pull-up, twice the inverter width
-XAD2P np1 gtd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pull-up, twice the inverter width
-XAD3P dumpon azt np1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pull-up, twice the inverter width
-XAD4P dumpon azd np1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pull-up, twice the inverter width
-XIX1N dumpon_b dumpon vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
-XIX1P dumpon_b dumpon vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+XAD1N dumpon gt ng1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pull-down, sized for the driver load
+XAD2N ng1 gtd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pull-down, sized for the driver load
+XAD3N dumpon azt na1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pull-down, sized for the driver load
+XAD4N na1 azd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pull-down, sized for the driver load
+XAD1P np1 gt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pull-up, sized for the driver load
+XAD2P np1 gtd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pull-up, sized for the driver load
+XAD3P dumpon azt np1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pull-up, sized for the driver load
+XAD4P dumpon azd np1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pull-up, sized for the driver load
+XIX1N dumpon_b dumpon vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the steering drivers
+XIX1P dumpon_b dumpon vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS for mobility
 
 * steering gate drivers
 * The NMOS steering gates swing between vss and vcn, the PMOS ones between vcp
 * and vdd, so the on level of every steering device is a bias voltage.
-XRNIN ngi inton_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls the gate to vss
-XRNIP ngi inton_b vcn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls the gate to vcn
-XRNHN ngh holdon_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls the gate to vss
-XRNHP ngh holdon_b vcn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls the gate to vcn
-XRNDN ngd dumpon_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls the gate to vss
-XRNDP ngd dumpon_b vcn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls the gate to vcn
-XRPIN pgi inton vcp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls the gate to vcp, little overdrive at ss
-XRPIP pgi inton vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pulls the gate to vdd
-XRPHN pgh holdon vcp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls the gate to vcp, little overdrive at ss
-XRPHP pgh holdon vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pulls the gate to vdd
-XRPDN pgd dumpon vcp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls the gate to vcp, little overdrive at ss
-XRPDP pgd dumpon vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pulls the gate to vdd
+XRNIN ngi inton_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak turn-off, so the next path is on first
+XRNIP ngi inton_b vcn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ strong turn-on, lvt because vcn gives little overdrive at ss_cold
+XRNHN ngh holdon_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak turn-off, so the next path is on first
+XRNHP ngh holdon_b vcn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ strong turn-on, lvt because vcn gives little overdrive at ss_cold
+XRNDN ngd dumpon_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak turn-off, so the next path is on first
+XRNDP ngd dumpon_b vcn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ strong turn-on, lvt because vcn gives little overdrive at ss_cold
+XRPIN pgi inton vcp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ strong turn-on, lvt because vdd - vcp gives little overdrive at ss_cold
+XRPIP pgi inton vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak turn-off, so the next path is on first
+XRPHN pgh holdon vcp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ strong turn-on, lvt because vdd - vcp gives little overdrive at ss_cold
+XRPHP pgh holdon vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak turn-off, so the next path is on first
+XRPDN pgd dumpon vcp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ strong turn-on, lvt because vdd - vcp gives little overdrive at ss_cold
+XRPDP pgd dumpon vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak turn-off, so the next path is on first
 
 * bias
 XMB ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA input diode, 2.5 uA/um
 XMBP vbp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA into the PMOS diode
 XMPB vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.5 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 10 uA diode, unit of the top sources
 XMBC vcp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA through the vcp replica
-XMCP vcp vcp fref vdd sky130_fd_pr__pfet_01v8_lvt w=2.67 l=0.5 ad=0.774 as=0.774 pd=5.92 ps=5.92 $ replica of a PMOS steering device at its current density
+XMCP vcp vcp fref vdd sky130_fd_pr__pfet_01v8_lvt w=2.67 l=1 ad=0.774 as=0.774 pd=5.92 ps=5.92 $ replica of a PMOS steering device at its current density
 XRCP vdd fref vss sky130_fd_pr__res_high_po w=0.35 l=23.5 $ 25 kohm, holds the replica source 0.25 V below vdd like X
 XMPN vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.5 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 10 uA into the vcn replica
-XMCN vcn vcn xref vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.5 ad=0.386 as=0.386 pd=3.24 ps=3.24 $ replica of an NMOS steering device at its current density
+XMCN vcn vcn xref vss sky130_fd_pr__nfet_01v8 w=1.33 l=1 ad=0.386 as=0.386 pd=3.24 ps=3.24 $ replica of an NMOS steering device at its current density
 XRCN xref vss vss sky130_fd_pr__res_high_po w=0.35 l=28.6 $ 30 kohm, holds the replica source 0.3 V above vss like X
 XCVCN vcn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, supplies the steering gate charge
 XCVCP vcp vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, supplies the steering gate charge
@@ -87,11 +95,11 @@ XMTP sp ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=
 XMTN sn ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 40 uA tail, 4 units
 XMIP corrn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm near 0.6 mS at 40 uA, small beside 1/Rs
 XMIN corrp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm near 0.6 mS at 40 uA, small beside 1/Rs
-XRDEG sp sn vss sky130_fd_pr__res_high_po w=0.35 l=13.5 $ 2 Rs, sets Gm = 100 uS with the pair
+XRDEG sp sn vss sky130_fd_pr__res_high_po w=0.35 l=12 $ 2 Rs, sets Gm = 100 uS with the pair
 
 * top sources
-XMFP corrp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=39 l=0.5 ad=11.31 as=11.31 pd=78.58 ps=78.58 $ fixed part, about 63 uA at the low Vds of X, so the CMFB half sits at 20 uA
-XMFN corrn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=39 l=0.5 ad=11.31 as=11.31 pd=78.58 ps=78.58 $ fixed part, about 63 uA at the low Vds of X, so the CMFB half sits at 20 uA
+XMFP corrp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.5 ad=13.05 as=13.05 pd=90.58 ps=90.58 $ fixed part, about 73 uA at the low Vds of X with gc, so the CMFB half sits near 20 uA
+XMFN corrn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.5 ad=13.05 as=13.05 pd=90.58 ps=90.58 $ fixed part, about 73 uA at the low Vds of X with gc, so the CMFB half sits near 20 uA
 XMQP corrp vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.5 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ 20 uA set by the CMFB, 2 units
 XMQN corrn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.5 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ 20 uA set by the CMFB, 2 units
 
@@ -100,28 +108,31 @@ XMKP xnp ib vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps
 XMKN xnn ib vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 30 uA, 3 units
 
 * steering, PMOS common-gate devices from corrp and corrn
-XPIP intp pgi corrp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 30 uA, lvt for headroom at ss_cold
-XPHP hp pgh corrp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the integration path so X stays put
-XPDP dp pgd corrp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the integration path so X stays put
-XPIN intn pgi corrn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 30 uA, lvt for headroom at ss_cold
-XPHN hn pgh corrn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the integration path so X stays put
-XPDN dn pgd corrn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the integration path so X stays put
+* Both the source and the sink current of each side are steered by saturated
+* common-gate devices with X as their common source, so X keeps its potential
+* whichever destination is selected and a destination gets only the signal.
+XPIP intp pgi corrp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 30 uA, long for output resistance, lvt for headroom at ss_cold
+XPHP hp pgh corrp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the integration path so X stays put
+XPDP dp pgd corrp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the integration path so X stays put
+XPIN intn pgi corrn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 30 uA, long for output resistance, lvt for headroom at ss_cold
+XPHN hn pgh corrn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the integration path so X stays put
+XPDN dn pgd corrn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the integration path so X stays put
 
 * steering, NMOS common-gate devices from xnp and xnn
-XNIP intp ngi xnp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 30 uA, small gate charge
-XNHP hp ngh xnp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the integration path so X stays put
-XNDP dp ngd xnp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the integration path so X stays put
-XNIN intn ngi xnn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 30 uA, small gate charge
-XNHN hn ngh xnn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the integration path so X stays put
-XNDN dn ngd xnn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the integration path so X stays put
+XNIP intp ngi xnp vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 30 uA, long for output resistance, narrow for gate charge
+XNHP hp ngh xnp vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the integration path so X stays put
+XNDP dp ngd xnp vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the integration path so X stays put
+XNIN intn ngi xnn vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 30 uA, long for output resistance, narrow for gate charge
+XNHN hn ngh xnn vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the integration path so X stays put
+XNDN dn ngd xnn vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the integration path so X stays put
 
 * integration caps and reset
 XCIP intp vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF integration cap
 XCIN intn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF integration cap
-XSPN intp dumpt vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset, settles 2 pF in a few ns
-XSPP intp dumpb vcm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset, carries the switch near mid-supply
-XSNN intn dumpt vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset, settles 2 pF in a few ns
-XSNP intn dumpb vcm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset, carries the switch near mid-supply
+XSPN intp dumpt vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset, lvt so that it still conducts near vcm at ss_cold
+XSPP intp dumpb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reset, lvt, carries the upper half of the swing
+XSNN intn dumpt vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset, lvt so that it still conducts near vcm at ss_cold
+XSNP intn dumpb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reset, lvt, carries the upper half of the swing
 
 * estimated wire loads
 Csp sp vss 3f
