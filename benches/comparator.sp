@@ -1,6 +1,6 @@
 strongarm comparator: decisions 5 mV either side of the threshold, offset from a slow triangle
 
-.param vcm={0.55*vdd} vth=0.2 step=1m tper=6n
+.param vcm={0.5*vdd} vth=0.2 step=1m tper=6n
 
 * supply
 Vdd vdd 0 {vdd}

@@ -1,7 +1,7 @@
 detect: channel and sequencer at top gain, a hit cycle of 32 echoes then a quiet cycle
 
-* Threshold, half of the 331 mV out32 measured at tt, kept at every corner
-.param vth=0.17
+* Threshold, half of the 334 mV out32 measured at tt, kept at every corner
+.param vth=0.167
 
 .include ../spice/channel.spice
 
@@ -10,8 +10,8 @@ Vdd vdd 0 {vdd}
 Ibias vdd ibias 20u
 
 * threshold around the integrator common mode
-Vthp vthp_s 0 {0.55*vdd+vth/2}
-Vthn vthn_s 0 {0.55*vdd-vth/2}
+Vthp vthp_s 0 {0.5*vdd+vth/2}
+Vthn vthn_s 0 {0.5*vdd-vth/2}
 Rthp vthp_s vthp 100
 Rthn vthn_s vthn 100
 

@@ -39,7 +39,7 @@ Vsp srcp 0 pwl(0 {vsrc} 9727n {vsrc} 9727.1n {vsrc+cal/2} 9737n {vsrc+cal/2} 973
 Vsn srcn 0 pwl(0 {vsrc} 9727n {vsrc} 9727.1n {vsrc-cal/2} 9737n {vsrc-cal/2} 9737.1n {vsrc})
 
 * The hold caps start equal, so the gate before auto-zero sees the raw offset.
-.ic v(xcore.hp)={0.55*vdd} v(xcore.hn)={0.55*vdd}
+.ic v(xcore.hp)={0.5*vdd} v(xcore.hn)={0.5*vdd}
 
 * one gate before auto-zero, start-up auto-zero of four periods, 32 gates,
 * then the calibration gate

@@ -21,8 +21,8 @@ bdump dump 0 v=v(vdd)*v(azon)
 vazon azon 0 pwl(0 1 11.08u 1 11.18u 0)
 vgate gate 0 0
 vstrobe strobe 0 0
-bthp vthp 0 v=0.55*v(vdd)+0.1
-bthn vthn 0 v=0.55*v(vdd)-0.1
+bthp vthp 0 v=0.5*v(vdd)+0.1
+bthn vthn 0 v=0.5*v(vdd)-0.1
 
 xdut vdd 0 inp inn ibias g0 g1 g2 vthp vthn gate dump az strobe det channel
 

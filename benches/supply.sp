@@ -17,8 +17,8 @@ rsn src inn 100
 vg0 g0 0 {vdd}
 vg1 g1 0 {vdd}
 vg2 g2 0 {vdd}
-vthp vthp 0 {0.55*vdd + 0.1}
-vthn vthn 0 {0.55*vdd - 0.1}
+vthp vthp 0 {0.5*vdd + 0.1}
+vthn vthn 0 {0.5*vdd - 0.1}
 
 * controls: auto-zero, then two periods with a gate each
 vaz az 0 pwl(0 {vdd} 300n {vdd} {300n+tedge} 0)

@@ -21,7 +21,7 @@ vga_stage1     vdd vss inp inn tie g2 g0 outp outn vcmi ib
 vga_stage2     vdd vss inp inn g1 outp outn ib
 gm_int         vdd vss inp inn gate dump az intp intn hp hn dp dn corrp corrn vcmfb vcm ib
 cmfb           vdd vss dp dn vcm vcmfb ib
-az_servo       vdd vss hp hn corrp corrn az ib
+az_servo       vdd vss hp hn corrp corrn az vcm ib
 strongarm      vdd vss inp inn refp refn strobe det
 int_core       vdd vss inp inn gate dump az intp intn vcm ib_gm ib_cmfb ib_servo
 channel        vdd vss inp inn ibias g0 g1 g2 vthp vthn gate dump az strobe det
@@ -39,7 +39,7 @@ ib_vga2    stage 2 tail reference, from the gm-R replica loop, sourced into the 
 ib_gm      10 uA into gm_int
 ib_cmfb    10 uA into cmfb
 ib_servo   10 uA into az_servo
-vcm        integrator common mode, divider of vdd, decoupled on chip
+vcm        integrator common mode, half of vdd from a divider, decoupled on chip
 vcmi       VGA input common mode
 =========  ===========================================================================
 

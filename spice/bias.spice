@@ -58,9 +58,9 @@ XMFB3 vss ng vcmi vcmi sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=8
 XCX vcmi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF decoupling
 XCG ng vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, holds ng against the follower Cgs so that vcmi does not peak near 7 MHz
 
-* integrator common mode, 0.55 of vdd
-XRVT vdd vcm vss sky130_fd_pr__res_high_po w=0.35 l=106.7 $ 100 kohm
-XRVB vcm vss vss sky130_fd_pr__res_high_po w=0.35 l=130.4 $ 122 kohm
+* integrator common mode, half of vdd
+XRVT vdd vcm vss sky130_fd_pr__res_high_po w=0.35 l=118.55 $ 111 kohm, matched to XRVB
+XRVB vcm vss vss sky130_fd_pr__res_high_po w=0.35 l=118.55 $ 111 kohm, vcm at half of vdd leaves the PMOS steering its headroom at 1.62 V
 XCV vcm vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, takes the charge of the dumped integration caps
 
 Cnd1 nd1 vss 5f $ estimated wire load
