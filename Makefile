@@ -9,7 +9,7 @@ BENCH   ?= detect
 VVP     := $(BUILD)/detect_top.vvp
 RTL     := rtl/detect_top.sv rtl/sequencer.sv
 
-.PHONY: all detect bench test signoff clean
+.PHONY: all detect bench test signoff plots clean
 
 all: $(VVP)
 
@@ -26,6 +26,7 @@ bench: $(VVP)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 test: $(VVP)
+	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
 	$(PYTHON) -m pytest -q tests
 
 signoff: $(VVP)
@@ -33,3 +34,8 @@ signoff: $(VVP)
 
 clean:
 	rm -rf $(BUILD)
+
+# datasheet plots from the last sign-off run
+plots:
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) tools/plots.py build/signoff/regal_echo/spec doc/img

@@ -86,6 +86,8 @@ meas tran vth_level find vth_diff at=10n
 
 * read the integrator as the strobe rises, and det as it falls
 meas tran out_hit find out_diff when v(strobe)=half rise=1
+let out_cm = (v(xchan.intp) + v(xchan.intn))/2
+meas tran cm_hit find out_cm when v(strobe)=half rise=1
 meas tran out_quiet find out_diff when v(strobe)=half rise=2
 meas tran det_hit find v(det) when v(strobe)=half fall=1
 meas tran det_quiet find v(det) when v(strobe)=half fall=2
@@ -96,7 +98,13 @@ let out32_mv = 1000*out_hit
 let hit_margin_mv = 1000*(out_hit - vth_level)
 let quiet_margin_mv = 1000*(vth_level - out_quiet)
 let vth_ratio = vth_level/out_hit
-print hit false_alarm out32_mv hit_margin_mv quiet_margin_mv vth_ratio
+let cm32_mv = 1000*cm_hit
+print hit false_alarm out32_mv hit_margin_mv quiet_margin_mv vth_ratio cm32_mv
+
+* waveform for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata detect_wave.txt out_diff v(det)
 .endc
 
 .end

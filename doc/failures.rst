@@ -1,0 +1,146 @@
+Design failures
+===============
+
+Each note gives what failed, why, and what fixed it.  Figures come from
+``signoff sim`` runs of the named bench on the schematic.
+
+VGA and bias
+------------
+
+Gain lost to output resistance
+   Input pairs at L = 0.15 have gm/gds of about 14, which cost about 5 dB
+   against 0.6 to 1 kohm loads.  The pairs moved to L = 0.25 (gm/gds about 46)
+   and stage 1 got a cascode.
+
+Coupling divider too deep
+   40/40 um series gates and the Miller capacitance of stage 1 put the coupling
+   caps at only seven times the input capacitance (-1.2 dB).  The cascode
+   removed the Miller part and 16 um switches cut the rest, leaving 350 fF.
+
+Two load shunts do not multiply
+   Shunt conductances add, so g2 and g0 as load shunts in one stage gave a
+   2.6 dB error at code 5, and the transmission gate's 40 to 115 ohm was too
+   much beside the 317 ohm that g2 would need.  g2 now switches the
+   degeneration between the split tails and g0 a load shunt, so the two
+   factors multiply.
+
+gm x R followed the supply
+   The plain K = 4 replica loop drifted by 10% over the supply range because
+   of the Vds difference between its two branches, which gave step errors of
+   0.4 to 0.7 dB.  Matched cascodes and L = 4 PMOS hold gm x R within 4%.
+
+Start-up device never turned off
+   The start-up pull-down was a standard-Vt device, so its node sat at 0.96 V
+   at tt and the injector stayed partly on.  The pull-down is now lvt.
+
+VGA bandwidth at ss_hot
+   Stage 1 reached only 181 MHz at ss_hot (1.26 kohm into about 590 fF).  More
+   stage 1 current with 770 ohm loads and a smaller stage 2 pair raised the
+   whole VGA to 234 MHz there (vga_bw).
+
+Slow start at ss_cold
+   The startup bench gave 6.46 us at ss_cold, slowest node vcmi.  The bias
+   loop only came up 1.5 us after the ramp, because the start current flowed
+   into the node that turns the start-up path off, and vcmi (about 35 kohm of
+   output impedance) then had to charge the coupling caps through 200 kohm.
+   Three loop units on vcmi gave 5.27 us, still a miss.  The start-up
+   injector now sinks to vss, so the loop follows the ramp from about 0.8 V,
+   and vcmi is driven by source followers at about 3.4 kohm.  The figure is
+   now 1.46 us at ss_cold.
+
+Follower offset on vcmi
+   The first follower version put vcmi 24 mV high at ss_cold, with its sink
+   near triode.  A quarter-unit level shift with a long lvt sink, L = 2
+   followers and a level-shift device 10% wide bring vcmi within 4 mV of the
+   replica value at every corner.
+
+Integrator core
+---------------
+
+CMFB at its rail at the first operating point
+   The top sources were sized without the servo's tail current and the low
+   Vsd at X.  They were resized for the real current balance.
+
+Dump common mode 230 mV low
+   20 kohm of degeneration in the CMFB pair left too little loop gain.  It is
+   5 kohm now.
+
+Only 70% of the echo captured
+   A long-L delay chain and a minimum-size decode put the make-before-break
+   overlap on top of the echo.  A fast decode and a narrow four-stage delay
+   fixed it.
+
+Break before make at the end of the window
+   The off edge of the steering drivers was faster than the on edge.  The
+   drivers are now strong towards on and weak towards off.
+
+Loss of 0.43% per window at tt
+   X moved by the swing over the intrinsic gain of the PMOS steering devices,
+   with L = 0.5 and about 150 fF at X.  The steering devices moved to L = 1.
+
+Windows collapsed at ss_cold
+   The pull-ups to vcn had almost no overdrive at 1.62 V and -20 C, so X_N
+   fell to 9 mV and the integration common mode rose 20 mV a window.  Those
+   pull-ups and the pull-downs to vcp are lvt devices now.
+
+Reset left 160 mV on the integration caps at ss_cold
+   Standard-Vt reset switches near vcm at 1.62 V were too weak.  The reset
+   gates are lvt now.
+
+Residual offset proportional to the untrimmed offset
+   A residual of 0.53 mV 3-sigma tracked the raw offset with a slope of 4.8%,
+   from the limited gain of the top PMOS and the steering.  Doubling gc to
+   80 uS with 2 pF hold caps (tau unchanged) halved the term, giving 0.37 to
+   0.49 mV over the corners (offset, 30 samples).  The 0.25 mV design target
+   is not met yet.  What remains is uncorrelated with the raw offset and is
+   thought to be per-window charge mismatch in the steering devices.
+
+Loss per window at ss_hot
+   With vcm at 0.55 vdd the PMOS steering ran short of headroom at 1.62 V and
+   the loss was 0.41% per window at ss_hot, against a budget of 0.25%.  vcm
+   is half of vdd now, which gives 0.27% (windows, ss_hot).  The budget is
+   still missed there.  A regulated cascode or a tracking dump is the next
+   step.
+
+Comparator
+----------
+
+24 mV of hysteresis
+   The output latch hung directly on the StrongARM outputs, and its load
+   depended on the last decision.  Isolation inverters fixed it.
+
+Trip point moved by 7 mV
+   The strobe kicked the inputs held by the 2 pF integration caps but not the
+   stiff threshold source.  2 pF MIM caps on refp and refn match the kick.
+
+Offset of 9 mV sigma
+   The precharge devices fought the input pairs for a time set by their own
+   mismatch.  The tail clock is delayed by two gates.
+
+Set and reset together
+   Both StrongARM outputs dip to about 0.9 V before they part.  The isolation
+   inverters are skewed to trip near 0.55 V.
+
+Thin offset margin
+   W = 10 input pairs gave 14.7 mV 3-sigma.  W = 16 gives 12.6 mV at the
+   worst corner (comparator bench, 8 samples).
+
+Sequencer and detection bench
+-----------------------------
+
+Sequencer slack
+   A 7-bit compare and the control logic in one clock gave -2.2 ns in a
+   synthesis-only timing run at ss_n40C_1v60 with 5% derate.  Registering the
+   match and the flags brought it to -0.54 ns before sizing.  The stock flow
+   has not been run yet.
+
+Time-step errors in the cosimulation
+   ngspice rejected a step after Icarus had already run past it, and the run
+   was void.  Unloaded edge sources now put a timepoint on every edge of the
+   wrapper, and the detect harness tests check them against the edges that
+   Icarus produces.  ``set xtrtol=7`` brought the tt run from 206 s to about
+   80 s of CPU.
+
+Reset edge at 1 ps
+   A reset edge at 1 ps gave an impossible-delay warning from the
+   cosimulation.  The reset is released at 1 ns.
