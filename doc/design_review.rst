@@ -88,8 +88,10 @@ come.
      - During az, series switches disconnect the first pair's gates from the
        coupling caps and only the gates are tied to vcmi.  The 200 kohm
        resistors stay on the capacitor side.
-     - vga_stage1 tie check (see the README), an out-of-gate pulse in detect
-       comes later.
+     - tie_release bench at every corner (the project's own row
+       tie_release_stored, at most 0.1 mV left at the VGA input), with a
+       planted fault that closes the series switches during tie.  With the
+       plan's tie the bench leaves 0.45 mV at tt.
    * - S2
      - The offset bench held the correction with no gate activity, so charge
        that the gate edges couple to the hold caps never reached the figure.
@@ -97,4 +99,5 @@ come.
      - serious
      - The offset bench runs all 32 gates without echo and refers the last
        window's step to the input.
-     - offset at every corner, 30 mismatch samples.
+     - offset at every corner, 30 mismatch samples, each run with a
+       start-up auto-zero and then all 32 gates of a cycle.
