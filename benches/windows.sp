@@ -172,6 +172,12 @@ if abs(loss_droop) > abs(loss_echo)
 end
 let linearity_error_pct = 100*abs(out32_mv - 32*step1_mv)/(32*step1_mv)
 
+* common-mode drift of the integration nodes over the echo cycle
+let vc = (v(intp) + v(intn))/2
+meas tran c0 find vc at=695n
+meas tran c31 find vc at=9065n
+let cm_per_window_mv = 1000*(c31 - c0)/31
+
 echo step1_mv = $&step1_mv
 echo step32_mv = $&step32_mv
 echo out32_mv = $&out32_mv
@@ -179,6 +185,7 @@ echo loss_echo_pct = $&loss_echo
 echo loss_droop_pct = $&loss_droop
 echo loss_pct = $&loss_pct
 echo linearity_error_pct = $&linearity_error_pct
+echo cm_per_window_mv = $&cm_per_window_mv
 .endc
 
 .end

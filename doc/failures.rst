@@ -102,6 +102,47 @@ Loss per window at ss_hot
    still missed there.  A regulated cascode or a tracking dump is the next
    step.
 
+CMFB at the end of its range
+   In mismatch samples at ss_cold the common mode of intp and intn fell by up
+   to 7.5 mV a window, to 0.57 V at the strobe, where the comparator's signal
+   pair is nearly off, and detect missed three of eight samples.  The dump
+   common mode sat at 0.27 V instead of vcm.  At ss_cold the fixed top sources
+   give only 64 uA at the low Vsd of X, so the CMFB part had to carry more than
+   its two units could, and with mismatch it railed.  The dump nodes then fell
+   until the NMOS dump steering left saturation, which moved X by 60 mV
+   between dump and gate, and in the gate the integration nodes took the full
+   NMOS current.  The fixed part is now 8 units and the CMFB part 4 units, fed
+   from 20 uA tails in the CMFB amplifier, so the CMFB works mid-range at every
+   corner.
+
+Common-mode step at every gate
+   With the dump common mode at vcm, the integration common mode still fell by
+   1 to 2 mV a window at every corner.  Each steering gate that is pulled to
+   vcp or vcn leaves its charge on that bias node, so X sits 10 to 16 mV off
+   during the gate and recovers over about 100 ns.  The CMFB nulls the dump
+   current averaged over that recovery, not the current in the gate.  The
+   integration caps now return to icm, which a small loop drives to hold the
+   integration common mode at vcm.  It senses the common mode on two 32 fF caps
+   that are reset with the integration caps.  icm has 2 pF to vss, because
+   without it the charge of one gate swung the common mode by 60 mV, and
+   400 kohm to vcm, because the open loop otherwise railed at the operating
+   point and in every dump.  The windows bench prints the drift per window as
+   cm_per_window_mv.
+
+Hold nodes low after start-up
+   At ss_hot the hold nodes came out of the start-up auto-zero near 0.5 V,
+   where the gc tails starve and the offset is no longer cancelled.  The hold
+   nodes float at the operating point, and the CMFB, frozen during az, had
+   nulled the dump current with gc off, so the hold loop had to make up a whole
+   gc tail with its 4 uA.  Once the CMFB had the range to compensate fully, the
+   misses spread to half the ss_hot samples (out32 from -121 to 452 mV).  The
+   hold loop now has a 48 uA tail, 24 uA a side.  Its mismatch current is
+   stored with the correction and left behind when az ends, so the residual
+   offset rose from 0.48 to 0.64 mV 3-sigma at ss_hot (offset, 30 samples).
+   That misses the 0.5 mV stretch target.  Loop devices at L = 2 gave
+   0.55 mV, but ss_hot sample 6 then missed (out32 186 mV), so they stay at
+   L = 1.
+
 Comparator
 ----------
 

@@ -25,16 +25,19 @@ XRG gsp gsn vss sky130_fd_pr__res_high_po w=0.35 l=14.3 $ 2 Rs, sets gc = 80 uS 
 * only the common mode is fed back. It is switched off outside az, so the CMFB
 * nulls the dump current without it and the hold common mode always returns
 * to vcm at the next az.
-XMST pt ib vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 8 uA tail
-XMSW pcs azt pt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail switch
-XMS1 corrp hp pcs vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the sense, hp into corrp
-XMS2 corrn hp pcs vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the sense, hp into corrn
-XMS3 corrp hn pcs vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the sense, hn into corrp
-XMS4 corrn hn pcs vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the sense, hn into corrn
-XMR prd vcm pcs vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference, as wide as the four sense devices
-XMRD prd prd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for the reference current
-XMRP corrp prd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the reference into corrp, cancels the sense at balance
-XMRN corrn prd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the reference into corrn, cancels the sense at balance
+* The loop can supply a whole gc tail a side. After power-up the hold nodes
+* can start low with the gc tails starved, and the CMFB, frozen during az, has
+* nulled the dump current for that state, so one az must make up the difference.
+XMST pt ib vss vss sky130_fd_pr__nfet_01v8 w=38.4 l=1 ad=11.136 as=11.136 pd=77.38 ps=77.38 $ 48 uA tail, a whole gc tail a side in one az
+XMSW pcs azt pt vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ tail switch, wide for a small drop at 48 uA
+XMS1 corrp hp pcs vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ quarter of the sense, hp into corrp
+XMS2 corrn hp pcs vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ quarter of the sense, hp into corrn
+XMS3 corrp hn pcs vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ quarter of the sense, hn into corrp
+XMS4 corrn hn pcs vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ quarter of the sense, hn into corrn
+XMR prd vcm pcs vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ reference, as wide as the four sense devices
+XMRD prd prd vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ diode for the reference current
+XMRP corrp prd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half the reference into corrp, cancels the sense at balance
+XMRN corrn prd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half the reference into corrn, cancels the sense at balance
 
 * estimated wire loads
 Cgsp gsp vss 2f

@@ -98,10 +98,10 @@ XMIN corrp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20
 XRDEG sp sn vss sky130_fd_pr__res_high_po w=0.35 l=12 $ 2 Rs, sets Gm = 100 uS with the pair
 
 * top sources
-XMFP corrp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.5 ad=13.05 as=13.05 pd=90.58 ps=90.58 $ fixed part, about 73 uA at the low Vds of X with gc, so the CMFB half sits near 20 uA
-XMFN corrn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.5 ad=13.05 as=13.05 pd=90.58 ps=90.58 $ fixed part, about 73 uA at the low Vds of X with gc, so the CMFB half sits near 20 uA
-XMQP corrp vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.5 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ 20 uA set by the CMFB, 2 units
-XMQN corrn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.5 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ 20 uA set by the CMFB, 2 units
+XMFP corrp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=38.4 l=0.5 ad=11.136 as=11.136 pd=77.38 ps=77.38 $ fixed part, 8 units, about 63 uA at the low Vds of X, so the CMFB part sits mid-range at every corner
+XMFN corrn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=38.4 l=0.5 ad=11.136 as=11.136 pd=77.38 ps=77.38 $ fixed part, 8 units, about 63 uA at the low Vds of X, so the CMFB part sits mid-range at every corner
+XMQP corrp vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=19.2 l=0.5 ad=5.568 as=5.568 pd=38.98 ps=38.98 $ about 32 uA set by the CMFB, 4 units, range 0 to 65 uA covers corners and mismatch
+XMQN corrn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=19.2 l=0.5 ad=5.568 as=5.568 pd=38.98 ps=38.98 $ about 32 uA set by the CMFB, 4 units, range 0 to 65 uA covers corners and mismatch
 
 * bottom sinks
 XMKP xnp ib vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 30 uA, 3 units
@@ -127,12 +127,31 @@ XNHN hn ngh xnn vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 XNDN dn ngd xnn vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the integration path so X stays put
 
 * integration caps and reset
-XCIP intp vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF integration cap
-XCIN intn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF integration cap
+XCIP intp icm sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF integration cap
+XCIN intn icm sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF integration cap
 XSPN intp dumpt vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset, lvt so that it still conducts near vcm at ss_cold
 XSPP intp dumpb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reset, lvt, carries the upper half of the swing
 XSNN intn dumpt vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset, lvt so that it still conducts near vcm at ss_cold
 XSNP intn dumpb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reset, lvt, carries the upper half of the swing
+
+* integration common-mode loop
+* The integration caps return to icm, which a small loop drives to hold the
+* common mode of intp and intn at vcm. The steering gate edges kick vcp and
+* vcn, so X sits off its dump level during the gate, and the CMFB, which nulls
+* the dump current, cannot hold the integration nodes. Moving icm shifts both
+* plates alike and leaves the differential charge alone. The sense caps are
+* reset to vcm with the integration caps, so the loop has no DC path to intp
+* or intn.
+XCCM icm vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, takes the common-mode charge of a gate, which would swing icm alone by tens of mV
+XRCM icm vcm vss sky130_fd_pr__res_high_po w=0.35 l=430 $ 400 kohm, DC gain near 25, and holds icm near vcm at the operating point and in dump, where the loop is open
+XCSP intp csn sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF common-mode sense, small beside 2 pF
+XCSN intn csn sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF common-mode sense, matched to XCSP
+XSCR csn dumpt vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sense reset, minimum for low injection, lvt to conduct near vcm at ss_cold
+XMCT ct ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA tail, settles a gate's common-mode step well before the next gate
+XCA icm csn ct vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sense input, small gate beside the 32 fF sense caps
+XCB cd vcm ct vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference input, matched to XCA
+XCD cd cd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode, lvt for headroom at ss_cold
+XCM icm cd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror output, matched to XCD
 
 * estimated wire loads
 Csp sp vss 3f
@@ -149,5 +168,6 @@ Cpgh pgh vss 3f
 Cpgd pgd vss 3f
 Cfref fref vss 2f
 Cxref xref vss 2f
+Ccsn csn vss 2f
 
 .ends gm_int
