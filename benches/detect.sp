@@ -70,6 +70,10 @@ Vedge_settle edge_settle 0 pwl(0p 0 100p 1 200p 0 300p 1 400p 0 500p 1 600p 0
 Redge_fine edge_fine 0 1k
 Redge_settle edge_settle 0 1k
 
+* The output latch powers up in either state, so we start it low: the hit
+* then needs a real decision at the first strobe.
+.ic v(xchan.xcomp.q)=0
+
 .control
 set num_threads=1
 * XSPICE drops trtol to 1 unless told otherwise, which more than doubles the
@@ -92,7 +96,8 @@ meas tran out_quiet find out_diff when v(strobe)=half rise=2
 meas tran det_hit find v(det) when v(strobe)=half fall=1
 meas tran det_quiet find v(det) when v(strobe)=half fall=2
 
-let hit = det_hit gt half
+meas tran det_before find v(det) at=9u
+let hit = (det_hit gt half) * (det_before lt half)
 let false_alarm = det_quiet gt half
 let out32_mv = 1000*out_hit
 let hit_margin_mv = 1000*(out_hit - vth_level)

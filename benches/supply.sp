@@ -32,7 +32,7 @@ xdut vdd 0 inp inn ibias g0 g1 g2 vthp vthn gate dump az strobe det channel
 .control
 set num_threads=1
 save i(vdd)
-tran 50p 700n
+tran 1n 700n 0 2n
 meas tran iavg avg i(vdd) from=380n to=650n
 let idd_ma = -iavg*1e3
 print idd_ma

@@ -182,6 +182,18 @@ Time-step errors in the cosimulation
    Icarus produces.  ``set xtrtol=7`` brought the tt run from 206 s to about
    80 s of CPU.
 
+Hit read from the power-up state
+   The comparator's output latch came up with det high, and det stayed high
+   until the first strobe, so a comparator that never decided for the echo
+   would still have read as a hit.  The detection bench now starts the latch
+   low with an initial condition, and counts a hit only when det is low before
+   the first strobe and high after it.
+
+Supply bench over its CPU budget
+   The supply bench took 60 s of CPU at tt, because its 50 ps print step also
+   capped the time step.  A 1 ns print step with a 2 ns maximum step gives
+   the same 2.61 mA in 5 s.
+
 Reset edge at 1 ps
    A reset edge at 1 ps gave an impossible-delay warning from the
    cosimulation.  The reset is released at 1 ns.
