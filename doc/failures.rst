@@ -141,7 +141,8 @@ Hold nodes low after start-up
    offset rose from 0.48 to 0.64 mV 3-sigma at ss_hot (offset, 30 samples).
    That misses the 0.5 mV stretch target.  Loop devices at L = 2 gave
    0.55 mV, but ss_hot sample 6 then missed (out32 186 mV), so they stay at
-   L = 1.
+   L = 1.  The sign-off run of this revision gives 0.70 mV at ss_cold, the
+   worst corner, within the 1 mV limit.
 
 Comparator
 ----------
