@@ -97,20 +97,15 @@ while k < 8
   let k = k + 1
 end
 
-* figures
-let steps = gain[1,7] - gain[0,6]
-let step_error_db = vecmax(abs(steps - 24/7))
-let gain_error_db = vecmax(abs(gain - (6 + 24*vector(8)/7)))
-let vds_margin_mv = vecmin(margin)
+* figures; the worst step, gain and margin are taken by benches/figures.py
 let k = 0
 while k < 8
   let x = gain[k]
   echo "gain_db_$&k = $&x"
+  let x = margin[k]
+  echo "vds_margin_mv_$&k = $&x"
   let k = k + 1
 end
-echo "step_error_db = $&step_error_db"
-echo "gain_error_db = $&gain_error_db"
-echo "vds_margin_mv = $&vds_margin_mv"
 let k = 0
 while k < 8
   let x = outcm[k]

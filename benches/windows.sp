@@ -152,25 +152,12 @@ meas tran v0 find vd at=695n
 meas tran v1 find vd at=710n
 meas tran v31 find vd at=9065n
 meas tran v32 find vd at=9080n
-let step1_mv = 1000*(v1 - v0)
-let step32_mv = 1000*(v32 - v31)
-let out32_mv = 1000*(v32 - v0)
-let loss_echo = 100*(step1_mv - step32_mv)/(1000*(v31 - v0))
 
 * droop run and the offset step at zero
 meas tran d0 find vd at=9435n
 meas tran d32 find vd at=17825n
 meas tran z0 find vd at=18375n
 meas tran z4 find vd at=19195n
-let drift = (d32 - d0)/32
-let offstep = (z4 - z0)/4
-let loss_droop = -100*(drift - offstep)/((d0 + d32)/2 - v0)
-
-let loss_pct = loss_echo
-if abs(loss_droop) > abs(loss_echo)
-  let loss_pct = loss_droop
-end
-let linearity_error_pct = 100*abs(out32_mv - 32*step1_mv)/(32*step1_mv)
 
 * common-mode drift of the integration nodes over the echo cycle
 let vc = (v(intp) + v(intn))/2
@@ -178,13 +165,7 @@ meas tran c0 find vc at=695n
 meas tran c31 find vc at=9065n
 let cm_per_window_mv = 1000*(c31 - c0)/31
 
-echo step1_mv = $&step1_mv
-echo step32_mv = $&step32_mv
-echo out32_mv = $&out32_mv
-echo loss_echo_pct = $&loss_echo
-echo loss_droop_pct = $&loss_droop
-echo loss_pct = $&loss_pct
-echo linearity_error_pct = $&linearity_error_pct
+* step, loss and linearity figures come from benches/figures.py
 echo cm_per_window_mv = $&cm_per_window_mv
 .endc
 

@@ -156,7 +156,7 @@ covers.
 | specification rows, corners and mismatch | `signoff/regal_echo.toml` with the locked limits in `signoff/regal_echo.limits.toml` |
 | open items | `signoff/pending`, printed by CI |
 | planted faults | `tests/faults/`: the g0 shunt gate driven in phase (caught by vga_step) and the series switches left closed during tie (caught by tie_release_stored) |
-| project tests | `tests/`: the sequencer's self-checking bench in Icarus (rng 0, 22, 23, 89, 90, 127, a step from 80 to 10, gain requests in mid-cycle, reset), the detection harness, and the settling script of the startup bench |
+| project tests | `tests/`: the sequencer's self-checking bench in Icarus (rng 0, 22, 23, 89, 90, 127, a step from 80 to 10, gain requests in mid-cycle, reset), the detection harness, the settling script of the startup bench, and `benches/figures.py`, which takes the worst step, gain, margin and loss for vga_gain and windows |
 | comparator design bench | `benches/comparator.sp` (no row): decisions 5 mV either side of the threshold at three input common modes, trip point and hysteresis |
 | design review | `doc/design_review.rst` |
 | design failures | `doc/failures.rst` |
