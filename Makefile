@@ -9,7 +9,7 @@ BENCH   ?= detect
 VVP     := $(BUILD)/detect_top.vvp
 RTL     := rtl/detect_top.sv rtl/sequencer.sv
 
-.PHONY: all detect bench test signoff plots clean
+.PHONY: all detect bench test signoff plots clean yield crossings
 
 all: $(VVP)
 
@@ -32,6 +32,14 @@ test: $(VVP)
 signoff: $(VVP)
 	signoff run $(CONFIG)
 
+# detection yield on another mismatch draw at the slow corners
+YIELD_SAMPLES ?= 30
+YIELD_SEED    ?= 7
+YIELD_JOBS    ?= 8
+yield: $(VVP)
+	signoff sim $(CONFIG) detect --corner ss_hot,ss_cold --samples $(YIELD_SAMPLES) \
+		--seed $(YIELD_SEED) -j $(YIELD_JOBS) --out $(BUILD)/yield | tee $(BUILD)/yield.log
+
 clean:
 	rm -rf $(BUILD)
 
@@ -39,3 +47,19 @@ clean:
 plots:
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) tools/plots.py build/signoff/regal_echo/spec doc/img
+
+# every bench once at each crossed corner, then the residual offset with
+# 30 samples at the two slow crossings; tables in build/crossings/*/spec/table.md
+CROSSINGS        := ff_cold ff_lowv ss_lowrc ff_highrc ss_highv sf_hot fs_hot
+CROSSING_BENCHES := detect vga_gain vga_bw windows noise supply cmfb_loop \
+                    servo_loop startup comparator tie_release
+JOBS             ?= 8
+
+crossings: $(VVP)
+	@for corner in $(CROSSINGS); do \
+	  signoff sim signoff/sweep/crossings.toml $(CROSSING_BENCHES) --corner $$corner \
+	    --samples 0 -j $(JOBS) --out build/crossings/$$corner > build/crossings-$$corner.log 2>&1; \
+	  echo "== $$corner"; grep -E '^row ' build/crossings-$$corner.log; \
+	done
+	signoff sim signoff/sweep/crossings.toml offset --corner ss_lowrc,ff_lowv \
+	  --samples 30 -j $(JOBS) --out build/crossings/offset | grep -E '^row '

@@ -1,6 +1,6 @@
-strongarm comparator: decisions 5 mV either side of the threshold, offset from a slow triangle
+strongarm comparator: decisions 5 mV either side of the threshold, offset from a slow triangle, kickback at the strobe
 
-.param vcm={0.5*vdd} vth=0.2 step=1m tper=6n
+.param vcm={0.5*vdd} vth=0.167 step=0.5m tper=60n rin=10k span=10m
 
 * supply
 Vdd vdd 0 {vdd}
@@ -12,50 +12,55 @@ Rthp refp_s refp 100
 Rthn refn_s refn 100
 
 * integrator output stand-in
-* Strobe k rises at 6k+3 ns.  Strobes 0 to 8 see fixed levels, 5 mV either side
-* of the threshold at three common modes, then a full-scale pair.  Strobes 9 to
-* 129 see a triangle of 1 mV a strobe from vth-30 mV up to vth+30 mV and back, so
-* det trips once on the way up and once on the way down.
+* The integration caps hold intp and intn through a strobe, so the inputs come
+* through 10 kohm onto 2 pF, like the comparator's own threshold inputs.
+* Strobe k rises at (k + 1/2) tper, and the levels move at the start of each
+* period.  Strobes 0 to 8 see fixed levels, 5 mV either side of the threshold at
+* three common modes, then a full-scale pair.  From strobe 9 on a triangle of
+* 0.5 mV a strobe runs from vth-10 mV up to vth+10 mV (strobe 49) and back, so
+* det trips once on the way up and once on the way down.  The strobes are
+* 60 ns apart because the comparator holds its threshold for some 20 ns.
 Vdiff d 0 pwl(0 {vth-5m}
-+ 6.5n {vth-5m} 7n {vth+5m} 12.5n {vth+5m} 13n {vth-5m}
-+ 18.5n {vth-5m} 19n {vth+5m} 24.5n {vth+5m} 25n {vth-5m}
-+ 30.5n {vth-5m} 31n {vth+5m} 36.5n {vth+5m} 37n {vth-5m}
-+ 42.5n {vth-5m} 43n 0.5 48.5n 0.5 49n -0.5
-+ 54.5n -0.5 55n {vth-30m-step/3}
-+ {57n+30*tper} {vth} {57n+60*tper} {vth+30m} {57n+120*tper} {vth-30m})
++ {1*tper} {vth-5m} {1*tper+0.5n} {vth+5m} {2*tper} {vth+5m} {2*tper+0.5n} {vth-5m}
++ {3*tper} {vth-5m} {3*tper+0.5n} {vth+5m} {4*tper} {vth+5m} {4*tper+0.5n} {vth-5m}
++ {5*tper} {vth-5m} {5*tper+0.5n} {vth+5m} {6*tper} {vth+5m} {6*tper+0.5n} {vth-5m}
++ {7*tper} {vth-5m} {7*tper+0.5n} 0.5 {8*tper} 0.5 {8*tper+0.5n} -0.5
++ {9*tper} -0.5 {9*tper+0.5n} {vth-span-step/2}
++ {49.5*tper} {vth+span} {89.5*tper} {vth-span})
 Vcmin c 0 pwl(0 {vcm}
-+ 18.5n {vcm} 19n {vcm-0.1} 30.5n {vcm-0.1} 31n {vcm+0.1} 42.5n {vcm+0.1} 43n {vcm})
++ {3*tper} {vcm} {3*tper+0.5n} {vcm-0.1} {5*tper} {vcm-0.1} {5*tper+0.5n} {vcm+0.1}
++ {7*tper} {vcm+0.1} {7*tper+0.5n} {vcm})
 Binp inp_e 0 v=v(c)+v(d)/2
 Binn inn_e 0 v=v(c)-v(d)/2
-Rinp inp_e inp 100
-Rinn inn_e inn 100
+Rinp inp_e inp {rin}
+Rinn inn_e inn {rin}
 Cinp inp 0 2p
 Cinn inn 0 2p
 
 * strobe, one 3 ns clock high
-Vstrobe strobe 0 pulse(0 {vdd} 2.95n 100p 100p 2.9n {tper})
+Vstrobe strobe 0 pulse(0 {vdd} {tper/2-50p} 100p 100p 2.9n {tper})
 
 Xcmp vdd 0 inp inn refp refn strobe det strongarm
 Cdet det 0 10f
 
 .control
 set num_threads=1
-save v(det) v(strobe) v(inp) v(inn) v(vdd)
-tran 50p 783n
+save v(det) v(strobe) v(inp) v(inn) v(vdd) v(refp) v(refn) v(xcmp.refp) v(xcmp.refn) v(xcmp.outx) v(xcmp.outy)
+tran 0.5n 5.4u
 
 meas tran vdd_level find v(vdd) at=1n
 let half = vdd_level/2
 
 * fixed levels, read at the end of each strobe
-meas tran d0 find v(det) at=5.9n
-meas tran d1 find v(det) at=11.9n
-meas tran d2 find v(det) at=17.9n
-meas tran d3 find v(det) at=23.9n
-meas tran d4 find v(det) at=29.9n
-meas tran d5 find v(det) at=35.9n
-meas tran d6 find v(det) at=41.9n
-meas tran d7 find v(det) at=47.9n
-meas tran d8 find v(det) at=53.9n
+meas tran d0 find v(det) at=33.4n
+meas tran d1 find v(det) at=93.4n
+meas tran d2 find v(det) at=153.4n
+meas tran d3 find v(det) at=213.4n
+meas tran d4 find v(det) at=273.4n
+meas tran d5 find v(det) at=333.4n
+meas tran d6 find v(det) at=393.4n
+meas tran d7 find v(det) at=453.4n
+meas tran d8 find v(det) at=513.4n
 let below_mid = d0 gt half
 let above_mid = d1 gt half
 let below_mid_again = d2 gt half
@@ -76,15 +81,38 @@ print decide_ps
 * trip points on the triangle
 * The strobe that sets det sits at the first level past the trip, so the trip is
 * half a step back from it; averaging up and down cancels that half step.
-meas tran t_up when v(det)=half rise=1 from=56n
-meas tran t_down when v(det)=half fall=1 from=417n
-let k_up = floor((t_up - 57n)/6n)
-let k_down = floor((t_down - 57n)/6n)
-let trip_up = -30m + k_up*1m
-let trip_down = 30m - (k_down - 60)*1m
+meas tran t_up when v(det)=half rise=1 from=530n
+meas tran t_down when v(det)=half fall=1 from=2.98u
+let k_up = floor((t_up - 570n)/60n)
+let k_down = floor((t_down - 570n)/60n)
+let trip_up = -10m + k_up*0.5m
+let trip_down = 10m - (k_down - 40)*0.5m
 let offset_mv = 1000*(trip_up + trip_down)/2
 let hysteresis_mv = 1000*(trip_up - trip_down)
 print offset_mv hysteresis_mv
+
+* kickback
+* The integration caps hold the inputs through the strobe, so the inputs now
+* float on their 2 pF behind 1 Gohm, 5 mV below the threshold.  The kick is
+* the change of the input against the threshold, both as seen by the pairs,
+* from just before the first strobe to the start of regeneration (outx and
+* outy a tenth of the supply apart), after which the input no longer steers the
+* decision.  The kick that stays on the caps after the strobe is printed as
+* well, and the dump clears it.  The sample is kept across alterparam.
+alterparam rin=1e9
+reset
+tran 10p 33n
+meas tran vdd_kick find v(vdd) at=1n
+let sense = (v(inp) - v(inn)) - (v(xcmp.refp) - v(xcmp.refn))
+let parted = abs(v(xcmp.outx) - v(xcmp.outy))
+meas tran sense_before find sense at=29.5n
+let tenth = vdd_kick/10
+meas tran t_decide when parted=tenth rise=1 from=30n
+meas tran sense_decide find sense at=t_decide
+let kick_mv = 1000*abs(sense_decide - sense_before)
+meas tran sense_after find sense at=32.9n
+let kick_held_mv = 1000*(sense_after - sense_before)
+print kick_mv kick_held_mv
 .endc
 
 .end

@@ -1,6 +1,6 @@
 detect: channel and sequencer at top gain, a hit cycle of 32 echoes then a quiet cycle
 
-* Threshold, half of the 334 mV out32 measured at tt, kept at every corner
+* Threshold, 167 mV against the 320 mV out32 measured at tt (vth_ratio 0.52), kept at every corner
 .param vth=0.167
 
 .include ../spice/channel.spice
@@ -104,7 +104,12 @@ let hit_margin_mv = 1000*(out_hit - vth_level)
 let quiet_margin_mv = 1000*(vth_level - out_quiet)
 let vth_ratio = vth_level/out_hit
 let cm32_mv = 1000*cm_hit
-print hit false_alarm out32_mv hit_margin_mv quiet_margin_mv vth_ratio cm32_mv
+
+* margins left after the comparator's own rows at their limits, 5 mV of offset
+* at 3 sigma and 2 mV of kickback, which this run's single strobe cannot show
+let hit_margin_comp_mv = hit_margin_mv - 7
+let quiet_margin_comp_mv = quiet_margin_mv - 7
+print hit false_alarm out32_mv hit_margin_mv quiet_margin_mv vth_ratio cm32_mv hit_margin_comp_mv quiet_margin_comp_mv
 
 * waveform for the datasheet
 set wr_singlescale

@@ -73,7 +73,7 @@ Vgate gate 0 pwl(
 .control
 set num_threads=1
 save intp intn
-tran 0.1n 9745n 0 5n
+tran 0.1n 9745n 0 20n
 let vd = v(intp) - v(intn)
 meas tran p0 find vd at=55n
 meas tran p1 find vd at=70n

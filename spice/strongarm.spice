@@ -1,6 +1,6 @@
 * strongarm: dual-pair StrongARM comparator with SR output latch
 
-.subckt strongarm vdd vss inp inn refp refn strobe det
+.subckt strongarm vdd vss inp inn vthp vthn strobe det
 
 * strobe buffers
 Xbufn1 clkb strobe vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ light load on the strobe wire
@@ -24,23 +24,29 @@ Xtail tail clkd vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16
 * Side x carries inp and refn, side y carries inn and refp, so the decision is
 * the sign of (inp - inn) - (refp - refn).  All four devices are equal and
 * separate, because each one adds its own threshold mismatch to the offset.
-Xinp nx inp tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ Pelgrom: 2 x 5.46 mV um / sqrt(16 um2) gives 2.7 mV sigma
-Xinn ny inn tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ matched to Xinp
-Xrefn nx refn tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ equal to the signal pair so the threshold is weighted 1:1
-Xrefp ny refp tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ matched to Xrefn
+Xinp nx inp tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ Pelgrom: 5.46 mV um / sqrt(64 um2) is 0.68 mV, four of them 1.4 mV; long for less Cgd
+Xinn ny inn tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ matched to Xinp
+Xrefn nx refn tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ equal to the signal pair so the threshold is weighted 1:1
+Xrefp ny refp tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ matched to Xrefn
 
-* threshold hold caps
-* The strobe kicks the pair gates down by some 20 mV.  The integration caps
-* hold inp and inn, so refp and refn get equal caps to move by the same amount.
-* With a stiff threshold source the common modes parted and the trip moved 7 mV.
+* threshold hold
+* The strobe kicks the pair gates by some 20 mV, and by a different amount on
+* the high and the low input.  The integration caps hold inp and inn through
+* the strobe, so refp and refn are held alike: equal caps behind 10 kohm, a
+* 20 ns time constant against a decision within about 1 ns.  With the bench's
+* 100 ohm reaching the caps, the refs recovered while the inputs did not, the
+* two pairs decided at common modes 20 mV apart, and the trip moved by several
+* mV.  Strobes must be at least 100 ns apart for the refs to settle again.
+Xrrefp vthp refp vss sky130_fd_pr__res_high_po w=0.35 l=10.77 $ 10 kohm, 20 ns with the cap
+Xrrefn vthn refn vss sky130_fd_pr__res_high_po w=0.35 l=10.77 $ 10 kohm, matched to Xrrefp
 Xcrefp refp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=33  $ 2 pF, equal to one integration cap
 Xcrefn refn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=33  $ 2 pF, equal to one integration cap
 
 * regenerative latch
-Xlnx outx outy nx vss sky130_fd_pr__nfet_01v8 w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 1.2 um2 keeps its share of the offset under the pairs'
-Xlny outy outx ny vss sky130_fd_pr__nfet_01v8 w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ matched to Xlnx
-Xlpx outx outy vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 1.2 um2, larger slowed precharge in 3 ns
-Xlpy outy outx vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ matched to Xlpx
+Xlnx outx outy nx vss sky130_fd_pr__nfet_01v8 w=6 l=0.6 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 3.6 um2, 1.8 mV of Vt, divided by the pairs' gain before regeneration
+Xlny outy outx ny vss sky130_fd_pr__nfet_01v8 w=6 l=0.6 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ matched to Xlnx
+Xlpx outx outy vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.6 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 3.6 um2, 3.1 mV of Vt, the largest that precharges in 3 ns
+Xlpy outy outx vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.6 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ matched to Xlpx
 
 * precharge while strobe is low
 Xpox outx clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ resets outx well inside the 3 ns low time

@@ -41,24 +41,29 @@ XM2P outn vcas xn vss sky130_fd_pr__nfet_01v8_lvt w=132 l=0.15 ad=38.3 as=38.3 p
 XM2N outp vcas xp vss sky130_fd_pr__nfet_01v8_lvt w=132 l=0.15 ad=38.3 as=38.3 pd=264.6 ps=264.6 $ cascode, removes the Miller part of the input capacitance
 
 * degeneration
-XRS sp sn vss sky130_fd_pr__res_high_po w=2.85 l=7.776 $ 1030 ohm between the split tails, carries no DC
+XRS sp sn vss sky130_fd_pr__res_high_po w=2.85 l=6.93 $ 920 ohm between the split tails, carries no DC, sets the g2 step against the long tails
 XRPA1 sp dp vss sky130_fd_pr__res_high_po w=5.73 l=0.547 $ four in parallel, 26 ohm half of the g2 branch
 XRPA2 sp dp vss sky130_fd_pr__res_high_po w=5.73 l=0.547 $ four in parallel, 26 ohm half of the g2 branch
 XRPA3 sp dp vss sky130_fd_pr__res_high_po w=5.73 l=0.547 $ four in parallel, 26 ohm half of the g2 branch
 XRPA4 sp dp vss sky130_fd_pr__res_high_po w=5.73 l=0.547 $ four in parallel, 26 ohm half of the g2 branch
-XSD dp g2t dn vss sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 ad=43.5 as=43.5 pd=300.6 ps=300.6 $ about 7 ohm at 0.25 V, counted in the g2 branch
+XSD dp g2t dn vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.15 ad=87 as=87 pd=600.6 ps=600.6 $ twice the width of the first cut, which halves its share of the g2 branch and its spread over the crossings
 XRPB1 dn sn vss sky130_fd_pr__res_high_po w=5.73 l=0.547 $ four in parallel, 26 ohm half of the g2 branch
 XRPB2 dn sn vss sky130_fd_pr__res_high_po w=5.73 l=0.547 $ four in parallel, 26 ohm half of the g2 branch
 XRPB3 dn sn vss sky130_fd_pr__res_high_po w=5.73 l=0.547 $ four in parallel, 26 ohm half of the g2 branch
 XRPB4 dn sn vss sky130_fd_pr__res_high_po w=5.73 l=0.547 $ four in parallel, 26 ohm half of the g2 branch
 
 * tails
-XMD ib ib vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ ib_vga1 diode, 25 uA at tt
-XMTP sp ib vss vss sky130_fd_pr__nfet_01v8 w=180 l=0.5 ad=52.2 as=52.2 pd=360.6 ps=360.6 $ 30 times the diode
-XMTN sn ib vss vss sky130_fd_pr__nfet_01v8 w=180 l=0.5 ad=52.2 as=52.2 pd=360.6 ps=360.6 $ 30 times the diode
+* The diode sets both tails, so its Vt error is a gain error of the stage.  It
+* is 18/1.5 rather than 6/0.5 at the same density: by Pelgrom 3.36 mV um over
+* sqrt(27 um2) is 0.65 mV, about 0.9% of the tail current, with no more
+* current.  The long tails also hold sp and sn with a higher output
+* resistance, which XRS is sized for.
+XMD ib ib vss vss sky130_fd_pr__nfet_01v8 w=18 l=1.5 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ ib_vga1 diode, 25 uA at tt
+XMTP sp ib vss vss sky130_fd_pr__nfet_01v8 w=540 l=1.5 ad=156.6 as=156.6 pd=1081 ps=1081 $ 30 times the diode
+XMTN sn ib vss vss sky130_fd_pr__nfet_01v8 w=540 l=1.5 ad=156.6 as=156.6 pd=1081 ps=1081 $ 30 times the diode
 
 * cascode bias
-XMCM pcb ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a third of the diode
+XMCM pcb ib vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ a third of the diode
 XMCD pcb pcb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for output resistance
 XMCO vcas pcb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMCD
 XMCR vcas vcas ncr vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.25 ad=0.7 as=0.7 pd=5.38 ps=5.38 $ bias replica unit, pair current density

@@ -17,9 +17,11 @@ XRS1 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=0.833 $ two in parallel, 60 oh
 XRS2 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=0.833 $ two in parallel, 60 ohm between the split tails
 
 * tails
-XMD ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ib_vga2 diode, 17 uA at tt
-XMTP sp ib vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ 20 times the diode
-XMTN sn ib vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ 20 times the diode
+* Long for matching, as in stage 1: 3.36 mV um over sqrt(32 um2) is 0.6 mV,
+* about 0.85% of the tail current at 1 sigma.
+XMD ib ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ ib_vga2 diode, 17 uA at tt
+XMTP sp ib vss vss sky130_fd_pr__nfet_01v8 w=336 l=2 ad=97.4 as=97.4 pd=672.6 ps=672.6 $ 21 times the diode, which makes up for the diode's higher Vds
+XMTN sn ib vss vss sky130_fd_pr__nfet_01v8 w=336 l=2 ad=97.4 as=97.4 pd=672.6 ps=672.6 $ 21 times the diode, which makes up for the diode's higher Vds
 
 * loads
 XRLP vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=9.530 $ 1230 ohm, 0.45 V drop at tt
