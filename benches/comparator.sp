@@ -13,29 +13,29 @@ Rthn refn_s refn 100
 
 * integrator output stand-in
 * The integration caps hold intp and intn through a strobe, so the inputs come
-* through 10 kohm onto 2 pF, like the comparator's own threshold inputs.
-* Strobe k rises at (k + 1/2) tper, and the levels move at the start of each
-* period.  Strobes 0 to 8 see fixed levels, 5 mV either side of the threshold at
-* three common modes, then a full-scale pair.  From strobe 9 on a triangle of
-* 0.5 mV a strobe runs from vth-10 mV up to vth+10 mV (strobe 49) and back, so
-* det trips once on the way up and once on the way down.  The strobes are
-* 60 ns apart because the comparator holds its threshold for some 20 ns.
+* through 10 kohm onto MIMs of the integration cap's size, like the
+* comparator's own threshold inputs.  Strobe k rises at (k + 1/2) tper.  Nine
+* fixed levels, each held for two strobes and read at the second, sit 5 mV
+* either side of the threshold at three common modes, then a full-scale pair.
+* From strobe 18 on a triangle of 0.5 mV a strobe runs from vth-10 mV up to
+* vth+10 mV (strobe 58) and back, so det trips once on the way up and once on
+* the way down.
 Vdiff d 0 pwl(0 {vth-5m}
-+ {1*tper} {vth-5m} {1*tper+0.5n} {vth+5m} {2*tper} {vth+5m} {2*tper+0.5n} {vth-5m}
-+ {3*tper} {vth-5m} {3*tper+0.5n} {vth+5m} {4*tper} {vth+5m} {4*tper+0.5n} {vth-5m}
-+ {5*tper} {vth-5m} {5*tper+0.5n} {vth+5m} {6*tper} {vth+5m} {6*tper+0.5n} {vth-5m}
-+ {7*tper} {vth-5m} {7*tper+0.5n} 0.5 {8*tper} 0.5 {8*tper+0.5n} -0.5
-+ {9*tper} -0.5 {9*tper+0.5n} {vth-span-step/2}
-+ {49.5*tper} {vth+span} {89.5*tper} {vth-span})
++ {2*tper} {vth-5m} {2*tper+0.5n} {vth+5m} {4*tper} {vth+5m} {4*tper+0.5n} {vth-5m}
++ {6*tper} {vth-5m} {6*tper+0.5n} {vth+5m} {8*tper} {vth+5m} {8*tper+0.5n} {vth-5m}
++ {10*tper} {vth-5m} {10*tper+0.5n} {vth+5m} {12*tper} {vth+5m} {12*tper+0.5n} {vth-5m}
++ {14*tper} {vth-5m} {14*tper+0.5n} 0.5 {16*tper} 0.5 {16*tper+0.5n} -0.5
++ {18*tper} -0.5 {18*tper+0.5n} {vth-span-step/2}
++ {58.5*tper} {vth+span} {98.5*tper} {vth-span})
 Vcmin c 0 pwl(0 {vcm}
-+ {3*tper} {vcm} {3*tper+0.5n} {vcm-0.1} {5*tper} {vcm-0.1} {5*tper+0.5n} {vcm+0.1}
-+ {7*tper} {vcm+0.1} {7*tper+0.5n} {vcm})
++ {6*tper} {vcm} {6*tper+0.5n} {vcm-0.1} {10*tper} {vcm-0.1} {10*tper+0.5n} {vcm+0.1}
++ {14*tper} {vcm+0.1} {14*tper+0.5n} {vcm})
 Binp inp_e 0 v=v(c)+v(d)/2
 Binn inn_e 0 v=v(c)-v(d)/2
 Rinp inp_e inp {rin}
 Rinn inn_e inn {rin}
-Cinp inp 0 2p
-Cinn inn 0 2p
+XCinp inp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, the integration cap
+XCinn inn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, the integration cap
 
 * strobe, one 3 ns clock high
 Vstrobe strobe 0 pulse(0 {vdd} {tper/2-50p} 100p 100p 2.9n {tper})
@@ -46,21 +46,21 @@ Cdet det 0 10f
 .control
 set num_threads=1
 save v(det) v(strobe) v(inp) v(inn) v(vdd) v(refp) v(refn) v(xcmp.refp) v(xcmp.refn) v(xcmp.outx) v(xcmp.outy)
-tran 0.5n 5.4u
+tran 0.5n 5.94u
 
 meas tran vdd_level find v(vdd) at=1n
 let half = vdd_level/2
 
-* fixed levels, read at the end of each strobe
-meas tran d0 find v(det) at=33.4n
-meas tran d1 find v(det) at=93.4n
-meas tran d2 find v(det) at=153.4n
-meas tran d3 find v(det) at=213.4n
-meas tran d4 find v(det) at=273.4n
-meas tran d5 find v(det) at=333.4n
-meas tran d6 find v(det) at=393.4n
-meas tran d7 find v(det) at=453.4n
-meas tran d8 find v(det) at=513.4n
+* fixed levels, read at the end of the second strobe of each
+meas tran d0 find v(det) at=93.4n
+meas tran d1 find v(det) at=213.4n
+meas tran d2 find v(det) at=333.4n
+meas tran d3 find v(det) at=453.4n
+meas tran d4 find v(det) at=573.4n
+meas tran d5 find v(det) at=693.4n
+meas tran d6 find v(det) at=813.4n
+meas tran d7 find v(det) at=933.4n
+meas tran d8 find v(det) at=1053.4n
 let below_mid = d0 gt half
 let above_mid = d1 gt half
 let below_mid_again = d2 gt half
@@ -73,18 +73,18 @@ let below_full = d8 gt half
 print below_mid above_mid below_mid_again above_low_cm below_low_cm above_high_cm below_high_cm above_full below_full
 
 * decision time of the 5 mV case at mid common mode
-meas tran t_rise when v(strobe)=half rise=2
-meas tran t_det when v(det)=half rise=1
+meas tran t_rise when v(strobe)=half rise=3
+meas tran t_det when v(det)=half rise=1 from=140n
 let decide_ps = (t_det - t_rise)*1e12
 print decide_ps
 
 * trip points on the triangle
 * The strobe that sets det sits at the first level past the trip, so the trip is
 * half a step back from it; averaging up and down cancels that half step.
-meas tran t_up when v(det)=half rise=1 from=530n
-meas tran t_down when v(det)=half fall=1 from=2.98u
-let k_up = floor((t_up - 570n)/60n)
-let k_down = floor((t_down - 570n)/60n)
+meas tran t_up when v(det)=half rise=1 from=1070n
+meas tran t_down when v(det)=half fall=1 from=3.52u
+let k_up = floor((t_up - 1110n)/60n)
+let k_down = floor((t_down - 1110n)/60n)
 let trip_up = -10m + k_up*0.5m
 let trip_down = 10m - (k_down - 40)*0.5m
 let offset_mv = 1000*(trip_up + trip_down)/2

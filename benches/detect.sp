@@ -105,11 +105,7 @@ let quiet_margin_mv = 1000*(vth_level - out_quiet)
 let vth_ratio = vth_level/out_hit
 let cm32_mv = 1000*cm_hit
 
-* margins left after the comparator's own rows at their limits, 5 mV of offset
-* at 3 sigma and 2 mV of kickback, which this run's single strobe cannot show
-let hit_margin_comp_mv = hit_margin_mv - 7
-let quiet_margin_comp_mv = quiet_margin_mv - 7
-print hit false_alarm out32_mv hit_margin_mv quiet_margin_mv vth_ratio cm32_mv hit_margin_comp_mv quiet_margin_comp_mv
+print hit false_alarm out32_mv hit_margin_mv quiet_margin_mv vth_ratio cm32_mv
 
 * waveform for the datasheet
 set wr_singlescale

@@ -1,4 +1,4 @@
-noise: input-referred noise at 10 MHz, top gain
+noise: whole chain during a window referred to the VGA input at 10 MHz, top gain, a .noise estimate
 
 .include ../spice/int_core.spice
 
@@ -9,11 +9,29 @@ Xbias vdd 0 ibias vcm vcmi ib1 ib2 ibgm ibcmfb ibservo bias
 Xs1 vdd 0 inp inn tie g2 g0 o1p o1n vcmi ib1 vga_stage1
 Xs2 vdd 0 o1p o1n g1 o2p o2n ib2 vga_stage2
 
-* integrator core as the stage 2 load, with the gate open
+* integrator core with the gate open
 Xcore vdd 0 o2p o2n gate dump az intp intn vcm ibgm ibcmfb ibservo int_core
 Vgate gate 0 {vdd}
 Vdump dump 0 0
 Vaz az 0 0
+
+* comparator input pair as the integrator load
+Cldp intp 0 10f
+Cldn intn 0 10f
+
+* chokes
+* Every node that a cap holds during a window gets its DC level from vcm
+* through an inductor, which is open at 10 MHz and adds no noise. The
+* integration nodes also sink the small DC difference of the PMOS and NMOS
+* steering currents, which in a window only moves the ramp.
+Eref vref 0 vcm 0 1
+Lip intp vref 1k
+Lin intn vref 1k
+Lhp xcore.hp vref 1k
+Lhn xcore.hn vref 1k
+Ldp xcore.dp vref 1k
+Ldn xcore.dn vref 1k
+Lcs xcore.xgm.csn vref 1k
 
 * mixer output, driven on one side for .noise
 Vsp srcp 0 dc 0.9 ac 1
@@ -27,7 +45,6 @@ Vg0 g0 0 {vdd}
 Vg1 g1 0 {vdd}
 Vg2 g2 0 {vdd}
 
-
 * estimated wire loads between blocks
 Cw1 inp 0 20f
 Cw2 inn 0 20f
@@ -39,12 +56,18 @@ Cw7 vcmi 0 20f
 Cw8 ib1 0 20f
 Cw9 ib2 0 20f
 Cw10 vcm 0 20f
+Cw11 intp 0 15f
+Cw12 intn 0 15f
 
 .control
 set num_threads=1
-noise v(o2p,o2n) vsp lin 1 10meg 10meg
+noise v(intp,intn) vsp lin 1 10meg 10meg 1
 setplot noise1
 let en_nv = 1e9*inoise_spectrum
 echo "en_nv = $&en_nv"
+
+* each block's share of the output noise power
+print all > noise_devices.txt
+shell python3 $ROOT/benches/noise_shares.py noise_devices.txt
 .endc
 .end

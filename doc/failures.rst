@@ -54,6 +54,38 @@ Follower offset on vcmi
    followers and a level-shift device 10% wide bring vcmi within 4 mV of the
    replica value at every corner.
 
+Gain spread under mismatch
+   The gain at code 7 spread from 28.8 to 31.8 dB over 8 samples at tt,
+   because the gm-R replica was one 2.4/0.25 um unit against four mirror
+   units, with only 58 mV across the loop resistor.  We scaled W and L of the
+   replica, its mirror units, the loop PMOS and both stages' tail diodes
+   together, which keeps the current density, and raised K to 8 with 80 mV
+   across RB.  More units at L = 0.25 would have cost about 1.6 mA.  The gain
+   sigma at code 7 fell from 1.22 to 0.14 dB at ss_hot (vga_gain7, 30
+   samples at tt and ss_hot).
+
+Step error after the longer tails
+   With 540/1.5 um tails in place of 180/0.5 the tails no longer shunted the
+   degeneration as before, so the gain with g2 off fell by about 0.37 dB and
+   the step from code 3 to 4 was 0.62 dB at tt.  The stage 1 degeneration went
+   from 1030 to 920 ohm and the g2 switch from 150 to 300 um wide.  The worst
+   step error is now 0.45 dB, at ss with low passives (vga_gain at the four
+   corners and the seven crossings).
+
+Bias loop held in start-up
+   The long replica lowers nd1 to about 0.49 V, where the 4/0.5 start-up
+   sense device could no longer overpower its pull-up, so the injector kept
+   pulling about 5 uA and the loop ran at 13.8 uA.  The sense device is 20/1
+   now (startup, 1.17 us at worst).
+
+Series switch off at ss_hot
+   At 1.62 V the NMOS halves of the stage 1 series switches see only about
+   0.67 V of drive above vcmi and are off at ss_hot, so the 720 ohm PMOS
+   halves alone carried the signal and added 3.1 nV/rtHz.  The PMOS halves
+   are 64 um wide now, 180 ohm alone, and the input noise at ss_hot fell
+   from 7.55 to 6.51 nV/rtHz (noise, ss_hot).  The extra capacitance costs
+   about 4% of out32 at tt.
+
 Integrator core
 ---------------
 
@@ -166,6 +198,33 @@ Set and reset together
 Thin offset margin
    W = 10 input pairs gave 14.7 mV 3-sigma.  W = 16 gives 12.6 mV at the
    worst corner (comparator bench, 8 samples).
+
+Threshold inputs recovered faster than the signal inputs
+   With 100 ohm from the bench the references recovered from the strobe's
+   kick while the signal inputs, held on the 2 pF integration caps, did not.
+   The threshold inputs now reach 2 pF caps through 10 kohm inside the
+   comparator, so both pairs see the same hold.  The offset sigma at tt went
+   from 3.8 to 2.1 mV (comparator, 10 samples).
+
+Systematic comparator offset at the cap-high corners
+   The comparator bench showed +4.25 mV of offset at ss_hot with no
+   mismatch, and ss_cold +5.25 mV.  The bench held its inputs on ideal 2 pF
+   while the threshold inputs sat on MIMs, which are 11% high at those
+   corners, and the strobe kicks the two gates of a pair by different amounts.
+   The bench now holds its inputs on MIMs of the integration caps' size, and
+   the threshold caps are drawn the same size, which leaves 0.75 mV at ss_hot
+   (comparator, no mismatch).
+
+Kickback cancelled, decision too slow
+   Most of the kickback comes during regeneration, through the input
+   devices' Cgd while they are in triode.  Half-size dummies from each gate
+   to the opposite drain brought it within 2 mV at every corner, but the
+   decision at ss_hot then outlasted the 3 ns strobe and detect missed the
+   echo with 60 mV of margin.  The dummies were taken out, so the kickback
+   is 2.06 mV at tt and 2.63 mV at ff_hot.  With the dummies in, the offset
+   over 30 samples was -4.6 to 5.9 mV at 3 sigma at ss_hot.  Both of the
+   comparator's own rows stay open until the decision is fast enough at ss_hot
+   to carry a larger input pair and the dummies.
 
 Sequencer and detection bench
 -----------------------------

@@ -39,10 +39,4 @@ XMRD prd prd vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 p
 XMRP corrp prd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half the reference into corrp, cancels the sense at balance
 XMRN corrn prd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half the reference into corrn, cancels the sense at balance
 
-* estimated wire loads
-Cgsp gsp vss 2f
-Cgsn gsn vss 2f
-Cpcs pcs vss 2f
-Cprd prd vss 2f
-
 .ends az_servo

@@ -17,9 +17,4 @@ XM1 vdd dcm cs1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58
 XM2 vcmfb vcm cs2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference side, matched to XM1
 XMD vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.5 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ 20 uA diode, two units of the CMFB top sources
 
-* estimated wire loads
-Cdcm dcm vss 3f
-Ccs1 cs1 vss 2f
-Ccs2 cs2 vss 2f
-
 .ends cmfb

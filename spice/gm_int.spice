@@ -81,21 +81,26 @@ XRPDP pgd dumpon vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 XMB ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA input diode, 2.5 uA/um
 XMBP vbp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA into the PMOS diode
 XMPB vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.5 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 10 uA diode, unit of the top sources
+* The steering on-levels come from replicas whose sources sit on a triode
+* device with its gate on the replica's own gate. The drop then follows the
+* device corner and temperature like the Vdsat of the top sources and sinks,
+* where a poly resistor left the top sources in triode at slow devices with
+* low resistors.
 XMBC vcp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA through the vcp replica
-XMCP vcp vcp fref vdd sky130_fd_pr__pfet_01v8_lvt w=2.67 l=1 ad=0.774 as=0.774 pd=5.92 ps=5.92 $ replica of a PMOS steering device at its current density
-XRCP vdd fref vss sky130_fd_pr__res_high_po w=0.35 l=23.5 $ 25 kohm, holds the replica source 0.25 V below vdd like X
+XMCP vcp vcp fref vdd sky130_fd_pr__pfet_01v8_lvt w=5.33 l=1 ad=1.546 as=1.546 pd=11.24 ps=11.24 $ replica of a PMOS steering device at its current density, a third of 16 um for 10 of 30 uA
+XMRP fref vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.07 l=1 ad=0.31 as=0.31 pd=2.72 ps=2.72 $ triode, width sets X near 100 mV over the top sources' Vdsat in a window at ss_cold and keeps the loss under 0.25% at ss_hot, lvt so that the drop shrinks with fast PMOS at 1.62 V
 XMPN vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.5 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 10 uA into the vcn replica
-XMCN vcn vcn xref vss sky130_fd_pr__nfet_01v8 w=1.33 l=1 ad=0.386 as=0.386 pd=3.24 ps=3.24 $ replica of an NMOS steering device at its current density
-XRCN xref vss vss sky130_fd_pr__res_high_po w=0.35 l=28.6 $ 30 kohm, holds the replica source 0.3 V above vss like X
+XMCN vcn vcn xref vss sky130_fd_pr__nfet_01v8 w=2.67 l=1 ad=0.774 as=0.774 pd=5.92 ps=5.92 $ replica of an NMOS steering device at its current density, a third of 8 um
+XMRN xref vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode, length sets xnp 120 to 180 mV over the sinks' Vdsat
 XCVCN vcn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, supplies the steering gate charge
-XCVCP vcp vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, supplies the steering gate charge
+XCVCP vcp vss sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5 $ 4 pF, supplies the steering gate charge, so a gate edge lifts X by under 20 mV and the top sources keep their margin
 
 * input pair, cross-coupled to the folding nodes so that intp follows inp
 XMTP sp ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 40 uA tail, 4 units
 XMTN sn ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 40 uA tail, 4 units
 XMIP corrn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm near 0.6 mS at 40 uA, small beside 1/Rs
 XMIN corrp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm near 0.6 mS at 40 uA, small beside 1/Rs
-XRDEG sp sn vss sky130_fd_pr__res_high_po w=0.35 l=12 $ 2 Rs, sets Gm = 100 uS with the pair
+XRDEG sp sn vss sky130_fd_pr__res_high_po w=0.35 l=14.2 $ 2 Rs, sets Gm near 100 uS with the pair and the tt output after 32 windows near 330 mV
 
 * top sources
 XMFP corrp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=38.4 l=0.5 ad=11.136 as=11.136 pd=77.38 ps=77.38 $ fixed part, 8 units, about 63 uA at the low Vds of X, so the CMFB part sits mid-range at every corner
@@ -111,20 +116,20 @@ XMKN xnn ib vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps
 * Both the source and the sink current of each side are steered by saturated
 * common-gate devices with X as their common source, so X keeps its potential
 * whichever destination is selected and a destination gets only the signal.
-XPIP intp pgi corrp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 30 uA, long for output resistance, lvt for headroom at ss_cold
-XPHP hp pgh corrp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the integration path so X stays put
-XPDP dp pgd corrp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the integration path so X stays put
-XPIN intn pgi corrn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 30 uA, long for output resistance, lvt for headroom at ss_cold
-XPHN hn pgh corrn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the integration path so X stays put
-XPDN dn pgd corrn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the integration path so X stays put
+XPIP intp pgi corrp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 30 uA, wide for a Vdsat near 0.25 V at ss_hot, long for output resistance, lvt for headroom
+XPHP hp pgh corrp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as the integration path so X stays put
+XPDP dp pgd corrp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as the integration path so X stays put
+XPIN intn pgi corrn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 30 uA, wide for a Vdsat near 0.25 V at ss_hot, long for output resistance, lvt for headroom
+XPHN hn pgh corrn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as the integration path so X stays put
+XPDN dn pgd corrn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as the integration path so X stays put
 
 * steering, NMOS common-gate devices from xnp and xnn
-XNIP intp ngi xnp vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 30 uA, long for output resistance, narrow for gate charge
-XNHP hp ngh xnp vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the integration path so X stays put
-XNDP dp ngd xnp vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the integration path so X stays put
-XNIN intn ngi xnn vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 30 uA, long for output resistance, narrow for gate charge
-XNHN hn ngh xnn vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the integration path so X stays put
-XNDN dn ngd xnn vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the integration path so X stays put
+XNIP intp ngi xnp vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 30 uA, Vdsat near 0.19 V at ss_hot, long for output resistance
+XNHP hp ngh xnp vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the integration path so X stays put
+XNDP dp ngd xnp vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the integration path so X stays put
+XNIN intn ngi xnn vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 30 uA, Vdsat near 0.19 V at ss_hot, long for output resistance
+XNHN hn ngh xnn vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the integration path so X stays put
+XNDN dn ngd xnn vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the integration path so X stays put
 
 * integration caps and reset
 XCIP intp icm sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF integration cap
@@ -152,22 +157,5 @@ XCA icm csn ct vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 XCB cd vcm ct vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference input, matched to XCA
 XCD cd cd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode, lvt for headroom at ss_cold
 XCM icm cd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror output, matched to XCD
-
-* estimated wire loads
-Csp sp vss 3f
-Csn sn vss 3f
-Cxnp xnp vss 5f
-Cxnn xnn vss 5f
-Ccorrp corrp vss 5f
-Ccorrn corrn vss 5f
-Cngi ngi vss 3f
-Cngh ngh vss 3f
-Cngd ngd vss 3f
-Cpgi pgi vss 3f
-Cpgh pgh vss 3f
-Cpgd pgd vss 3f
-Cfref fref vss 2f
-Cxref xref vss 2f
-Ccsn csn vss 2f
 
 .ends gm_int

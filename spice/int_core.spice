@@ -6,13 +6,4 @@ xgm vdd vss inp inn gate dump az intp intn hp hn dp dn corrp corrn vcmfb vcm ib_
 xcmfb vdd vss dp dn vcm vcmfb ib_cmfb cmfb
 xservo vdd vss hp hn corrp corrn az vcm ib_servo az_servo
 
-* estimated wire loads
-Chp hp vss 5f
-Chn hn vss 5f
-Cdp dp vss 5f
-Cdn dn vss 5f
-Ccorrp corrp vss 10f
-Ccorrn corrn vss 10f
-Cvcmfb vcmfb vss 5f
-
 .ends int_core

@@ -32,15 +32,17 @@ Xrefp ny refp tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=6
 * threshold hold
 * The strobe kicks the pair gates by some 20 mV, and by a different amount on
 * the high and the low input.  The integration caps hold inp and inn through
-* the strobe, so refp and refn are held alike: equal caps behind 10 kohm, a
-* 20 ns time constant against a decision within about 1 ns.  With the bench's
-* 100 ohm reaching the caps, the refs recovered while the inputs did not, the
-* two pairs decided at common modes 20 mV apart, and the trip moved by several
-* mV.  Strobes must be at least 100 ns apart for the refs to settle again.
+* the strobe, so refp and refn are held alike: caps of the integration cap's
+* own size behind 10 kohm, a 20 ns time constant against a decision within
+* about 2 ns.  The caps must match in kind as well as value, because the
+* difference of the two kicks divided by unequal caps is offset: ideal 2 pF on
+* the inputs against these MIMs at their high corner (11% up) moved the trip
+* by 4.8 mV at ss_hot.  Strobes 60 ns apart leave 5% of the last kick on the
+* caps.
 Xrrefp vthp refp vss sky130_fd_pr__res_high_po w=0.35 l=10.77 $ 10 kohm, 20 ns with the cap
 Xrrefn vthn refn vss sky130_fd_pr__res_high_po w=0.35 l=10.77 $ 10 kohm, matched to Xrrefp
-Xcrefp refp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=33  $ 2 pF, equal to one integration cap
-Xcrefn refn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=33  $ 2 pF, equal to one integration cap
+Xcrefp refp vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  $ 2 pF, the integration cap's size so both track the cap corner
+Xcrefn refn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  $ 2 pF, the integration cap's size so both track the cap corner
 
 * regenerative latch
 Xlnx outx outy nx vss sky130_fd_pr__nfet_01v8 w=6 l=0.6 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 3.6 um2, 1.8 mV of Vt, divided by the pairs' gain before regeneration

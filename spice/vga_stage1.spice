@@ -24,11 +24,13 @@ XRCN cn vcmi vss sky130_fd_pr__res_high_po w=0.35 l=214.4 $ 200 kohm, high-pass 
 
 * series switches and tie
 * During tie the gates leave the coupling caps and go to vcmi, so an echo that
-* arrives just before tie falls is not stored on the caps' inner plates.
+* arrives just before tie falls is not stored on the caps' inner plates.  At
+* 1.62 V the NMOS halves see only about 0.67 V of gate drive above vcmi and are
+* off at ss_hot, so the PMOS halves are sized to carry the signal alone.
 XSPN cp tieb gp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ series switch, small to keep the input capacitance down
-XSPP cp tiet gp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ series switch, carries the slow corners
+XSPP cp tiet gp vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ series switch, 180 ohm alone at ss_hot where the NMOS half is off
 XSNN cn tieb gn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ series switch, small to keep the input capacitance down
-XSNP cn tiet gn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ series switch, carries the slow corners
+XSNP cn tiet gn vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ series switch, 180 ohm alone at ss_hot where the NMOS half is off
 XTPN gp tiet vcmi vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tie, settles the gates in a few ns
 XTPP gp tieb vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tie, settles the gates in a few ns
 XTNN gn tiet vcmi vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tie, settles the gates in a few ns
