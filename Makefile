@@ -9,9 +9,9 @@ BENCH   ?= detect
 VVP     := $(BUILD)/detect_top.vvp
 RTL     := rtl/detect_top.sv rtl/sequencer.sv
 
-.PHONY: all detect bench test signoff plots clean yield crossings
+.PHONY: all detect bench test signoff plots clean yield crossings layout layout-plot
 
-all: $(VVP)
+all: $(VVP) layout
 
 $(VVP): $(RTL)
 	@mkdir -p $(BUILD)
@@ -52,10 +52,12 @@ plots:
 # 30 samples at the two slow crossings; tables in build/crossings/*/spec/table.md
 CROSSINGS        := ff_cold ff_lowv ss_lowrc ff_highrc ss_highv sf_hot fs_hot
 CROSSING_BENCHES := detect vga_gain vga_bw windows noise supply cmfb_loop \
-                    servo_loop startup comparator tie_release
+                    servo_loop gmr_loop icm_loop vcmi_loop startup comparator \
+                    tie_release
 JOBS             ?= 8
 
 crossings: $(VVP)
+	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
 	  signoff sim signoff/sweep/crossings.toml $(CROSSING_BENCHES) --corner $$corner \
 	    --samples 0 -j $(JOBS) --out build/crossings/$$corner > build/crossings-$$corner.log 2>&1; \
@@ -63,3 +65,18 @@ crossings: $(VVP)
 	done
 	signoff sim signoff/sweep/crossings.toml offset --corner ss_lowrc,ff_lowv \
 	  --samples 30 -j $(JOBS) --out build/crossings/offset | grep -E '^row '
+
+# drawn core: the kit's device cells, then gm_int, cmfb, az_servo and int_core
+GDS := $(BUILD)/gds/int_core.gds
+
+layout: $(GDS)
+
+$(GDS): layout/devices.tcl layout/int_core.py
+	rm -rf $(BUILD)/gds/devices
+	@mkdir -p $(BUILD)/gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/devices.tcl > $(BUILD)/gds/devices.log 2>&1
+	$(PYTHON_EXE) layout/int_core.py
+
+# datasheet picture of the drawn core
+layout-plot: $(GDS)
+	$(PYTHON_EXE) layout/plot.py $(GDS) doc/img/int_core.png

@@ -9,6 +9,8 @@ BLOCKS = [
     ("cmfb", (".xcore.xgm.xmqp.", ".xcore.xgm.xmqn.", ".xcore.xcmfb.")),
     ("gm", (".xcore.xgm.",)),
     ("gc", (".xcore.xservo.",)),
+    # the drawn core is extracted flat, so its devices lose their leaf names
+    ("core", (".xcore.",)),
     ("bias", (".xbias.",)),
 ]
 
@@ -53,6 +55,7 @@ def shares(densities):
         path = "." + name.split(".", 1)[1] + "."
         block = next((block for block, marks in BLOCKS if any(mark in path for mark in marks)), "other")
         result[f"share_{block}_pct"] += 100 * value ** 2 / power
+    result["share_core_pct"] += sum(result[f"share_{block}_pct"] for block in ("cmfb", "gm", "gc"))
     return result
 
 

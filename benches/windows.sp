@@ -144,16 +144,6 @@ Vgate gate 0 pwl(
 .control
 set num_threads=1
 save intp intn
-save @m.xcore.xgm.xmfp.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xgm.xmfp.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xcore.xgm.xmfn.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xgm.xmfn.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xcore.xgm.xmqp.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xgm.xmqp.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xcore.xgm.xmqn.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xgm.xmqn.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xcore.xgm.xpip.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xgm.xpip.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xcore.xgm.xpin.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xgm.xpin.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xcore.xgm.xnip.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xgm.xnip.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xcore.xgm.xnin.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xgm.xnin.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xcore.xgm.xmkp.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xgm.xmkp.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xcore.xgm.xmkn.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xgm.xmkn.msky130_fd_pr__nfet_01v8[vdsat]
 tran 0.1n 19200n 0 5n
 let vd = v(intp) - v(intn)
 
@@ -174,28 +164,6 @@ let vc = (v(intp) + v(intn))/2
 meas tran c0 find vc at=695n
 meas tran c31 find vc at=9065n
 let cm_per_window_mv = 1000*(c31 - c0)/31
-
-* Vds - Vdsat of the top sources, steering devices and sinks, late in the last echo window
-let m_xmfp = 1000*(abs(@m.xcore.xgm.xmfp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xgm.xmfp.msky130_fd_pr__pfet_01v8[vdsat]))
-meas tran margin_xmfp_mv find m_xmfp at=9072n
-let m_xmfn = 1000*(abs(@m.xcore.xgm.xmfn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xgm.xmfn.msky130_fd_pr__pfet_01v8[vdsat]))
-meas tran margin_xmfn_mv find m_xmfn at=9072n
-let m_xmqp = 1000*(abs(@m.xcore.xgm.xmqp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xgm.xmqp.msky130_fd_pr__pfet_01v8[vdsat]))
-meas tran margin_xmqp_mv find m_xmqp at=9072n
-let m_xmqn = 1000*(abs(@m.xcore.xgm.xmqn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xgm.xmqn.msky130_fd_pr__pfet_01v8[vdsat]))
-meas tran margin_xmqn_mv find m_xmqn at=9072n
-let m_xpip = 1000*(abs(@m.xcore.xgm.xpip.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xgm.xpip.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-meas tran margin_xpip_mv find m_xpip at=9072n
-let m_xpin = 1000*(abs(@m.xcore.xgm.xpin.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xgm.xpin.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-meas tran margin_xpin_mv find m_xpin at=9072n
-let m_xnip = 1000*(abs(@m.xcore.xgm.xnip.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xgm.xnip.msky130_fd_pr__nfet_01v8[vdsat]))
-meas tran margin_xnip_mv find m_xnip at=9072n
-let m_xnin = 1000*(abs(@m.xcore.xgm.xnin.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xgm.xnin.msky130_fd_pr__nfet_01v8[vdsat]))
-meas tran margin_xnin_mv find m_xnin at=9072n
-let m_xmkp = 1000*(abs(@m.xcore.xgm.xmkp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xgm.xmkp.msky130_fd_pr__nfet_01v8[vdsat]))
-meas tran margin_xmkp_mv find m_xmkp at=9072n
-let m_xmkn = 1000*(abs(@m.xcore.xgm.xmkn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xgm.xmkn.msky130_fd_pr__nfet_01v8[vdsat]))
-meas tran margin_xmkn_mv find m_xmkn at=9072n
 
 * step, loss and linearity figures come from benches/figures.py
 echo cm_per_window_mv = $&cm_per_window_mv

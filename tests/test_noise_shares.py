@@ -36,7 +36,18 @@ def test_known_shares(tmp_path):
     assert result["share_gm_pct"] == pytest.approx(100 * 4 / 14.25)
     assert result["share_cmfb_pct"] == pytest.approx(100 * 1 / 14.25)
     assert result["share_gc_pct"] == pytest.approx(100 * 0.25 / 14.25)
-    assert sum(result.values()) == pytest.approx(100)
+    assert result["share_core_pct"] == pytest.approx(100 * 5.25 / 14.25)
+    assert sum(result.values()) - result["share_core_pct"] == pytest.approx(100)
+
+
+def test_extracted_core_counts_as_core(tmp_path):
+    lines, _ = listing(gm=0.0, cmfb=0.0)
+    lines["onoise.m.xcore.x12.msky130_fd_pr__pfet_01v8"] = 2e-9
+    lines["onoise_spectrum"] = math.sqrt(3e-9 ** 2 + 2e-9 ** 2 + 0.5e-9 ** 2)
+    result = noise_shares.shares(noise_shares.read_densities(write(tmp_path, lines)))
+    assert result["share_gm_pct"] == 0
+    assert result["share_core_pct"] == pytest.approx(100 * 4.25 / 13.25)
+    assert result["share_vga_pct"] == pytest.approx(100 * 9 / 13.25)
 
 
 def test_unequal_blocks_in_both_orders(tmp_path):
