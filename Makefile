@@ -3,6 +3,7 @@
 CONFIG  := signoff/regal_echo.toml
 BUILD   := build
 PYTHON  ?= python3
+PYTHON_EXE ?= python3
 CORNER  ?= tt
 BENCH   ?= detect
 

@@ -1,6 +1,6 @@
 strongarm comparator: decisions 5 mV either side of the threshold, offset from a slow triangle, kickback at the strobe
 
-.param vcm={0.5*vdd} vth=0.167 step=0.5m tper=60n rin=10k span=10m
+.param vcm={0.5*vdd} vth=0.167 step=0.5m tper=60n rfloat=1m span=10m
 
 * supply
 Vdd vdd 0 {vdd}
@@ -14,7 +14,10 @@ Rthn refn_s refn 100
 * integrator output stand-in
 * The integration caps hold intp and intn through a strobe, so the inputs come
 * through 10 kohm onto MIMs of the integration cap's size, like the
-* comparator's own threshold inputs.  Strobe k rises at (k + 1/2) tper.  Nine
+* comparator's own threshold inputs.  The 10 kohm is the same poly resistor as
+* theirs, because an ideal one settled faster than the threshold after each
+* common-mode step and left the two pairs 4.4 mV apart in common mode at the
+* low common-mode read (ss_hot), which the pairs turn into offset.  Strobe k rises at (k + 1/2) tper.  Nine
 * fixed levels, each held for two strobes and read at the second, sit 5 mV
 * either side of the threshold at three common modes, then a full-scale pair.
 * From strobe 18 on a triangle of 0.5 mV a strobe runs from vth-10 mV up to
@@ -32,8 +35,10 @@ Vcmin c 0 pwl(0 {vcm}
 + {14*tper} {vcm+0.1} {14*tper+0.5n} {vcm})
 Binp inp_e 0 v=v(c)+v(d)/2
 Binn inn_e 0 v=v(c)-v(d)/2
-Rinp inp_e inp {rin}
-Rinn inn_e inn {rin}
+Rinp inp_e inp_f {rfloat}
+Rinn inn_e inn_f {rfloat}
+XRinp inp_f inp 0 sky130_fd_pr__res_high_po w=0.35 l=10.77 $ 10 kohm, as the threshold inputs
+XRinn inn_f inn 0 sky130_fd_pr__res_high_po w=0.35 l=10.77 $ 10 kohm, as the threshold inputs
 XCinp inp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, the integration cap
 XCinn inn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, the integration cap
 
@@ -99,7 +104,7 @@ print offset_mv hysteresis_mv
 * outy a tenth of the supply apart), after which the input no longer steers the
 * decision.  The kick that stays on the caps after the strobe is printed as
 * well, and the dump clears it.  The sample is kept across alterparam.
-alterparam rin=1e9
+alterparam rfloat=1e9
 reset
 tran 10p 33n
 meas tran vdd_kick find v(vdd) at=1n

@@ -176,6 +176,71 @@ Hold nodes low after start-up
    L = 1.  The sign-off run of this revision gives 0.70 mV at ss_cold, the
    worst corner, within the 1 mV limit.
 
+Headroom at X at slow transistors with low passives
+   The residual offset was 1.017 mV 3-sigma at ss, 1.62 V, 85 C with low
+   passives (offset, 30 samples).  The vcp replica's source sat on a 25 kohm
+   poly resistor, which at low resistance dropped only 0.18 V, and the 8/1
+   PMOS steering devices (Vdsat 0.34 V) left the top sources in triode, where
+   they also absorbed part of the signal current.  The replica sources now
+   sit on triode devices gated by the replica's own gate, so the drop tracks
+   the steering Vdsat, the steering devices are twice as wide, vcp has 4 pF,
+   vcm is 0.485 vdd and the degeneration is 14.2 um long to bring the tt
+   output back.  The figure is 0.51 mV there now (offset at that crossing,
+   30 samples).
+
+Loss per window against the steering margin
+   A gate ends with the two X nodes about 6 mV apart for 340 mV of output,
+   through the steering devices' finite gain, and the charge on the roughly
+   200 fF at X then comes out of the integration caps.  The loss therefore
+   falls as the steering devices get more Vsd margin, which the top sources
+   give up.  With 2 pF on vcp the loss was 0.28% at the slow crossing but the
+   top sources lost 11 mV, so vcp has 4 pF (windows at that crossing).
+
+Standard-Vt replica triode device
+   With a pfet_01v8 as the vcp replica's triode device, fast PMOS at 1.62 V
+   put the PMOS steering into triode (margin -42 mV, loss 0.61% per window).
+   The lvt device shrinks the drop when the PMOS is fast (windows at the
+   crossings).
+
+Ideal wire loads refused by LVS
+   The estimated wire loads of the core's leaves are ideal capacitors, which
+   LVS refuses.  They were estimates of wiring that is now drawn, so they were
+   removed from gm_int, cmfb, az_servo and int_core.
+
+Gate contact of a second short finger
+   Magic's generator puts the second finger's gate contact of an L = 0.15
+   two-finger device on top, where it met nothing, and LVS found an extra
+   gate net on XMSW.  Every L = 0.15 device is drawn with one finger.
+
+MIMs too close
+   0.6 um between MIMs broke Magic's capm.11 rule (1.34 um to unrelated
+   metal 3).  Every cap has 2 um more beside it.
+
+Control lines merged in a shared gap
+   vcn and dumpon_b, and vcp and ngd, had their metal 4 links in the same gap
+   between cells, and LVS showed vcp merged with the steering gate lines.
+   Each of those links now sits at the middle of its own driver.
+
+First placement too loose
+   gm_int with the NMOS and PMOS in separate groups and one row-long track a
+   net gave control nets of 55 to 90 fF and 150 fF on corrp and corrn.  The
+   drawn core integrated 5.3 mV a window against 12.1 mV on the schematic,
+   with 8.7% linearity error (core_windows at tt).  Each gate's NMOS is now
+   placed beside its PMOS in signal order, the held, dump, integration and
+   correction pairs are mirrored, the devices on X have fewer and taller
+   fingers, and every second delay stage is flipped so the stages meet on one
+   track.  The step is 9.32 mV and the error 3.21% (int_core sign-off).
+
+Step lost to the drawn wiring
+   With the drawn core the step per window at tt is 9.36 mV against 10.39 mV
+   on the schematic, and out32 of detect 263 mV against 305 mV (windows and
+   detect at tt, extracted and with the schematic).  Magic adds 87 fF between
+   the plates of every 31.5 um MIM, each X node carries about 70 fF of
+   wiring, and the gate buffers and delay stages drive 20 to 26 fF of
+   wiring on gt and gtd.  The loss per window rose to 0.25% at ss_cold and
+   0.32% at ss_hot, over the 0.25% budget, while windows_linearity stays
+   within 6%.
+
 Comparator
 ----------
 
@@ -225,6 +290,30 @@ Kickback cancelled, decision too slow
    over 30 samples was -4.6 to 5.9 mV at 3 sigma at ss_hot.  Both of the
    comparator's own rows stay open until the decision is fast enough at ss_hot
    to carry a larger input pair and the dummies.
+
+Slow decision at ss_hot
+   The decision took 2.3 ns of the 3 ns strobe at ss_hot.  When the tail
+   turns on, the input channels form and push nx and ny up to about 2.4 V,
+   and the long pair needs about 0.7 ns to pull them back.  The latch at
+   L = 0.6 regenerates slowly near 0.9 V, and the weak isolation inverters
+   and latch pull-downs cost about 350 ps more.  The output stage is now twice
+   as strong, which does not touch the inputs.  A shorter, wider input pair of
+   1.8 times the area with the kickback dummies, a larger tail and a latch at
+   L = 0.45 decided in 1.96 ns with under 1 mV of kickback, but its gates took
+   about 7% of the integrated signal and detect missed at tt and ss_hot, so it
+   was not taken (comparator and detect at the four corners).
+
+Latch too short
+   Latch devices at L = 0.15 or 0.3 gave wrong decisions at 5 mV of input at
+   tt, because the latch regenerates before the pairs have built up their
+   difference.  L = 0.45 is the shortest tried that decides right at tt.
+
+Common-mode checks upset by the bench
+   The low common-mode check failed at ss_hot and ss_cold with no mismatch,
+   because the bench's ideal 10 kohm on the signal inputs settled faster after
+   each common-mode step than the threshold's poly resistor at its high
+   corner, which left the two pairs 4.4 mV apart in common mode.  Both paths
+   now go through the same res_high_po.
 
 Sequencer and detection bench
 -----------------------------
