@@ -39,7 +39,7 @@ ib_vga2    stage 2 tail reference, from the gm-R replica loop, sourced into the 
 ib_gm      10 uA into gm_int
 ib_cmfb    10 uA into cmfb
 ib_servo   10 uA into az_servo
-vcm        integrator common mode, half of vdd from a divider, decoupled on chip
+vcm        integrator common mode, 0.485 vdd from a divider, decoupled on chip
 vcmi       VGA input common mode
 =========  ===========================================================================
 

@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any transistor was drawn, by readers who saw only
 the specification and the plan.  Each finding below was worked by hand as a
 concrete case.  A later reading of the plan added the cases S1 and S2.  The
-last column says which run covers a finding today and which run is still to
-come.
+first transistor cut was then measured beyond its own benches (another
+mismatch draw, the crossed corners, the whole chain's noise) and its plan for
+the drawn core was read again, which gave F1 to F8.  The last column says
+which run covers a finding today and which run is still to come.
 
 .. list-table::
    :header-rows: 1
@@ -26,8 +28,8 @@ come.
      - Common-gate steering of both the PMOS and the NMOS current of each
        side, saturated, with X as common source, so X stays put in all three
        states.  Cascoded outputs, loss per window at most 0.25%.
-     - windows bench at every corner (schematic now, extracted core later),
-       with its droop case.
+     - windows bench at every corner on the extracted core, with its droop
+       case.
    * - R2
      - Series-switched loads move a stage's output CM with the code.  At code
        2 stage 2 falls into triode and the gain rows fail.
@@ -101,3 +103,87 @@ come.
        window's step to the input.
      - offset at every corner, 30 mismatch samples, each run with a
        start-up auto-zero and then all 32 gates of a cycle.
+   * - F1
+     - The VGA gain at code 7 spread from 28.8 to 31.8 dB over 8 mismatch
+       samples at tt.  The gm-R replica was one 2.4/0.25 um unit against its
+       four mirror units, with only 58 mV across the loop resistor, so every
+       VGA tail moved by 14 to 27% at 1 sigma.
+     - serious
+     - One sigma budget of about 2% for the tail current, shared by the
+       replica, the loop's output mirrors and both stages' tail diodes.  The
+       replica grew in area at the same current density, K is 8 and RB holds
+       80 mV.
+     - vga_gain7 with 30 samples at tt and ss_hot, row vga_gain7_mismatch
+       (the project's own, 0.5 dB at 3 sigma).
+   * - F2
+     - In another draw of 20 samples at ss_hot three missed the echo, one at
+       166 mV against the 167 mV threshold and two at 177 mV held low by 10 to
+       20 mV of comparator offset and 6.5 mV of kickback.  The printed hit
+       margin counted neither.
+     - serious
+     - A 3-sigma margin budget at the slow corners: gain 0.5 dB, residual
+       offset 0.25 mV, comparator offset 5 mV, kickback 2 mV.  The comparator
+       bench measures offset with samples and kickback, each with a row of
+       the project's own.  Both rows are still open, and detect does not yet
+       print margins after the sample's own comparator offset.
+     - comparator with 30 samples at tt and ss_hot (rows comparator_offset
+       and comparator_kickback, open), ``make yield`` (detect with 30 samples
+       of another draw at ss_hot and ss_cold, recorded in the README).
+   * - F3
+     - At slow transistors with low passives (1.62 V, 85 C) vga_step was
+       0.551 dB, with the bias loop PMOS 54 mV above Vdsat and the g2 switch
+       at 8.1 ohm.  At fast transistors with high passives it was 0.527 dB.
+     - serious
+     - Bias devices at least 100 mV above Vdsat at every crossing (257 mV at
+       worst now), the g2 switch twice as wide and the stage 1 degeneration
+       re-centred.
+     - ``make crossings``, and the crossings configuration in CI with
+       vga_step and vga_gain at both crossings.
+   * - F4
+     - At the same slow crossing the residual offset was 1.017 mV 3-sigma.
+       corrp and corrn sat 177 mV below vdd because the vcp replica hung on a
+       poly resistor, so the top sources were at or in triode.
+     - serious
+     - The replica sources sit on triode devices gated by the replica's own
+       gate, so the drop tracks the steering Vdsat.  Steering devices twice
+       as wide, 4 pF on vcp, vcm at 0.485 vdd.
+     - offset with 30 samples at that crossing in the crossings
+       configuration (row residual_offset_crossed), windows at every corner,
+       the headroom bench printing Vds - Vdsat of the top sources, steering
+       devices and sinks.
+   * - F5
+     - The noise bench covered the VGA only.  With the transconductor, gc and
+       the CMFB sources the input noise was 5.26, 7.38 and 5.59 nV/rtHz at
+       tt, ss_hot and ff_hot, and at ss_hot the NMOS half of the stage 1
+       series switch was off.
+     - serious
+     - The noise bench takes the whole chain during a window, with chokes
+       that give the cap-held nodes their DC level, and prints each block's
+       share.  The PMOS halves of the series switches are sized to carry the
+       signal alone.
+     - noise at every corner (row input_noise, stretch row printed).
+   * - F6
+     - The gm-R bias loop, the integration common-mode loop and the vcmi
+       follower had no stability run.
+     - serious
+     - A loop-gain bench for each.
+     - gmr_loop, icm_loop and vcmi_loop at every corner, rows of the
+       project's own at 50 degrees.
+   * - F7
+     - With int_core a schematic over three leaves, the wiring between the
+       leaves stayed ideal and equal, and the leaves were never placed
+       together for DRC and LVS.
+     - serious
+     - int_core is drawn as one cell that places and wires the three leaves,
+       and the channel's benches simulate it extracted.
+     - the int_core configuration (DRC in both decks, LVS, extraction, row
+       core_linearity, a planted wiring fault), and detect, windows, offset,
+       noise and supply on the extracted core.
+   * - F8
+     - The sign-off took 111 CPU-minutes, offset alone 43, and each crossing
+       added as a corner would cost about 13 CPU-minutes more.
+     - serious
+     - Crossings run as a recorded make target, and only the crossings that
+       broke a row stay in CI, in a configuration whose rows name their
+       corners.  The offset bench takes 20 ns steps between gates.
+     - CPU time per bench and of the whole CI run, recorded in the README.

@@ -55,10 +55,10 @@ resistor r_14p3 14.3
 capacitor c_31p5 31.5
 
 # gm_int
-device n_w0p42_l0p15_f1 nfet_01v8 w 0.42 l 0.15 nf 1
-device p_w0p84_l0p15_f1 pfet_01v8 w 0.84 l 0.15 nf 1
-flipped n_w0p42_l0p15_f1_t nfet_01v8 w 0.42 l 0.15 nf 1
-flipped p_w0p84_l0p15_f1_t pfet_01v8 w 0.84 l 0.15 nf 1
+flipped n_w1_l0p15_f1_t nfet_01v8 w 1 l 0.15 nf 1
+flipped p_w2_l0p15_f1_t pfet_01v8 w 2 l 0.15 nf 1
+flipped n_w2_l0p15_f1_t nfet_01v8 w 2 l 0.15 nf 1
+flipped p_w4_l0p15_f1_t pfet_01v8 w 4 l 0.15 nf 1
 device n_w2_l0p15_f1 nfet_01v8 w 2 l 0.15 nf 1
 device n_w4_l0p15_f1 nfet_01v8 w 4 l 0.15 nf 1
 device p_w4_l0p15_f1 pfet_01v8 w 4 l 0.15 nf 1

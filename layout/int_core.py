@@ -219,8 +219,8 @@ servo.net("gsp", [(U(1), ["XMTP.d", "XRG.p"] + [f"{m}.s" for m in A])])
 servo.net("vss", [(U(2), ["XIA1N.s", "XIA2N.s", "XMST.s", "XMB.s", "XMTP.s", "XMTN.s", "XCHP.bt", "XCHN.bt"]
                    + [f"{m}.{t}" for m in dummies for t in "sd"]),
                   (D(4), [f"{m}.b" for m in nmos] + [f"{m}.g" for m in dummies])], joins=[-2.0], label=True)
-servo.net("corrp", [(U(4), ["XMS1.d", "XMS3.d", "XMRP.d"] + [f"{m}.d" for m in A])], label=True)
-servo.net("corrn", [(U(6), ["XMS2.d", "XMS4.d", "XMRN.d"] + [f"{m}.d" for m in B])], label=True)
+servo.net("corrp", [(U(3), ["XMS1.d", "XMS3.d", "XMRP.d"] + [f"{m}.d" for m in A])], label=True)
+servo.net("corrn", [(U(7), ["XMS2.d", "XMS4.d", "XMRN.d"] + [f"{m}.d" for m in B])], label=True)
 servo.net("vdd", [(U(8), ["XIA1P.s", "XIA2P.s", "XMRD.s", "XMRP.s", "XMRN.s"]), (D(3), [f"{m}.b" for m in pmos])],
           joins=[-1.0], label=True)
 servo.net("gsn", [(U(9), ["XMTN.d"] + [f"{m}.s" for m in B]), (D(6), ["XRG.n"])], joins=[right("XRG")])
@@ -251,16 +251,19 @@ gates = [
     ["XAD1N", "XAD2N", "XAD3N", "XAD4N", "XAD1P", "XAD2P", "XAD3P", "XAD4P"], ["XIX1P", "XIX1N"], ["XRNDN", "XRNDP"], ["XRPDP", "XRPDN"],
     ["XNH1N", "XNH2N", "XNH1P", "XNH2P"], ["XIH1P", "XIH1N"], ["XRNHN", "XRNHP"], ["XRPHP", "XRPHN"],
     ["XDA4N", "XDA4P"], ["XDA3P", "XDA3N"], ["XDA2N", "XDA2P"], ["XDA1P", "XDA1N"], ["XIA2N", "XIA2P"], ["XIA1P", "XIA1N"]]
-NMOS = {"XIG": "n_w1_l0p15_f1", "XIA": "n_w1_l0p15_f1", "XID": "n_w1_l0p15_f1", "XDG": "n_w0p42_l0p15_f1",
-        "XDA": "n_w0p42_l0p15_f1", "XNI": "n_w2_l0p15_f1", "XII": "n_w2_l0p15_f1", "XNH": "n_w2_l0p15_f1",
+NMOS = {"XIG1": "n_w2_l0p15_f1", "XIG2": "n_w4_l0p15_f1", "XIA1": "n_w2_l0p15_f1", "XIA2": "n_w4_l0p15_f1",
+        "XID": "n_w2_l0p15_f1", "XDG": "n_w1_l0p15_f1", "XDA": "n_w1_l0p15_f1", "XDG4": "n_w2_l0p15_f1",
+        "XDA4": "n_w2_l0p15_f1", "XNI": "n_w2_l0p15_f1", "XII": "n_w2_l0p15_f1", "XNH": "n_w2_l0p15_f1",
         "XIH": "n_w2_l0p15_f1", "XAD": "n_w4_l0p15_f1", "XIX": "n_w2_l0p15_f1", "XRN": "n_w1_l0p15_f1", "XRP": "nl_w8_l0p15_f1"}
-PMOS = {"XIG": "p_w2_l0p15_f1", "XIA": "p_w2_l0p15_f1", "XID": "p_w2_l0p15_f1", "XDG": "p_w0p84_l0p15_f1",
-        "XDA": "p_w0p84_l0p15_f1", "XNI": "p_w8_l0p15_f1", "XII": "p_w4_l0p15_f1", "XNH": "p_w8_l0p15_f1",
+PMOS = {"XIG1": "p_w4_l0p15_f1", "XIG2": "p_w8_l0p15_f1", "XIA1": "p_w4_l0p15_f1", "XIA2": "p_w8_l0p15_f1",
+        "XID": "p_w4_l0p15_f1", "XDG": "p_w2_l0p15_f1", "XDA": "p_w2_l0p15_f1", "XDG4": "p_w4_l0p15_f1",
+        "XDA4": "p_w4_l0p15_f1", "XNI": "p_w8_l0p15_f1", "XII": "p_w4_l0p15_f1", "XNH": "p_w8_l0p15_f1",
         "XIH": "p_w4_l0p15_f1", "XAD": "p_w8_l0p15_f1", "XIX": "p_w4_l0p15_f1", "XRN": "pl_w8_l0p35_f1", "XRP": "p_w2_l0p15_f1"}
 # Every second delay stage is flipped, gate up and drains down, so that each
 # stage meets the next on one track without a join.
 FLIPPED = ("XDG2", "XDG4", "XDA2", "XDA4")
-digital = [(m, (PMOS if m.endswith("P") else NMOS)[m[:3]] + ("_t" if m[:4] in FLIPPED else "")) for gate in gates for m in gate]
+size = lambda m, table: table.get(m[:4], table.get(m[:3]))
+digital = [(m, size(m, PMOS if m.endswith("P") else NMOS) + ("_t" if m[:4] in FLIPPED else "")) for gate in gates for m in gate]
 
 # The input pair is ABBA twice with a dummy at each end, next to the top
 # sources and the PMOS steering devices, so that corrp and corrn stay short.
@@ -347,8 +350,10 @@ B = [f"XMIN{k}" for k in (2, 3, 6, 7)]
 gm.net("hp", [(U2(0), ["XPHP.d", "XNHP.d"])], label=True)
 gm.net("dp", [(U2(1), ["XPDP.d", "XNDP.d"])], label=True)
 gm.net("intp", [(U2(2), ["XPIP.d", "XNIP.d", "XSPN.d", "XSPP.d", "XCIP.t", "XCSP.t"])], label=True)
-gm.net("corrp", [(U2(4), ["XMFP.d", "XMQP.d", "XPIP.s", "XPHP.s", "XPDP.s"] + [f"{m}.d" for m in B])], label=True)
-gm.net("corrn", [(U2(6), ["XMFN.d", "XMQN.d", "XPIN.s", "XPHN.s", "XPDN.s"] + [f"{m}.d" for m in A])], label=True)
+# corrp and corrn keep two tracks apart because their coupling counts twice
+# on the differential signal, more than their coupling to intp and intn.
+gm.net("corrp", [(U2(3), ["XMFP.d", "XMQP.d", "XPIP.s", "XPHP.s", "XPDP.s"] + [f"{m}.d" for m in B])], label=True)
+gm.net("corrn", [(U2(7), ["XMFN.d", "XMQN.d", "XPIN.s", "XPHN.s", "XPDN.s"] + [f"{m}.d" for m in A])], label=True)
 gm.net("intn", [(U2(8), ["XPIN.d", "XNIN.d", "XSNN.d", "XSNP.d", "XCIN.t", "XCSN.t"])], label=True)
 gm.net("dn", [(U2(9), ["XPDN.d", "XNDN.d"])], label=True)
 gm.net("hn", [(U2(10), ["XPHN.d", "XNHN.d"])], label=True)
@@ -472,8 +477,13 @@ bridge("vss", (cmfb, "vss", 1), (gm, "vss", 3), left - 13.5)
 
 # ports
 for name, net, index, x in (("gate", "gate", 0, 3.0), ("dump", "dump", 0, 4.5), ("inp", "inp", 0, 3.0), ("inn", "inn", 0, 4.5),
-                            ("intp", "intp", 0, 3.0), ("intn", "intn", 0, 4.5), ("ib_gm", "ib", 1, 3.0)):
+                            ("ib_gm", "ib", 1, 3.0)):
     port(name, gm, net, index, left - x)
+
+# The outputs end on their own tracks. Brought out to the left, they would
+# run beside dp and dn and load the integration nodes.
+for name in ("intp", "intn"):
+    port(name, gm, name, 0, gm.tracks[name][0][0] - 1.0)
 port("ib_cmfb", cmfb, "ib", 1, offset[cmfb][0] + frames[cmfb].left - 2.0)
 port("ib_servo", servo, "ib", 1, offset[servo][0] + frames[servo].right + 2.0)
 core.write(f"{OUT}/int_core.gds")
