@@ -1,7 +1,7 @@
 detect: channel and sequencer at top gain, a hit cycle of 32 echoes then a quiet cycle
 
-* Threshold, 167 mV against the 320 mV out32 measured at tt (vth_ratio 0.52), kept at every corner
-.param vth=0.167
+* Threshold, half of the 286 mV out32 measured at tt with the drawn core, kept at every corner
+.param vth=0.143
 
 .include ../spice/channel.spice
 
