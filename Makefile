@@ -19,25 +19,25 @@ $(VVP): $(RTL)
 	iverilog -g2012 -Wall -o $@ $(RTL)
 
 # detection at typical: verdict and margins
-detect: $(VVP)
+detect: $(VVP) layout
 	signoff sim $(CONFIG) detect --corner tt --samples 0
 
 # one bench at one corner, e.g. make bench BENCH=vga_gain CORNER=ss_hot
-bench: $(VVP)
+bench: $(VVP) layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 test: $(VVP)
 	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VVP)
-	signoff run $(CONFIG)
+signoff: $(VVP) layout
+	for config in signoff/regal_echo.toml signoff/crossings.toml signoff/int_core.toml; do signoff run $$config || exit 1; done
 
 # detection yield on another mismatch draw at the slow corners
 YIELD_SAMPLES ?= 30
 YIELD_SEED    ?= 7
 YIELD_JOBS    ?= 8
-yield: $(VVP)
+yield: $(VVP) layout
 	signoff sim $(CONFIG) detect --corner ss_hot,ss_cold --samples $(YIELD_SAMPLES) \
 		--seed $(YIELD_SEED) -j $(YIELD_JOBS) --out $(BUILD)/yield | tee $(BUILD)/yield.log
 
@@ -57,7 +57,7 @@ CROSSING_BENCHES := detect vga_gain vga_bw windows noise supply cmfb_loop \
                     tie_release
 JOBS             ?= 8
 
-crossings: $(VVP)
+crossings: $(VVP) layout
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
 	  signoff sim signoff/sweep/crossings.toml $(CROSSING_BENCHES) --corner $$corner \

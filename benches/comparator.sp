@@ -1,6 +1,6 @@
 strongarm comparator: decisions 5 mV either side of the threshold, offset from a slow triangle, kickback at the strobe
 
-.param vcm={0.5*vdd} vth=0.167 step=0.5m tper=60n rfloat=1m span=10m
+.param vcm={0.5*vdd} vth=0.143 step=0.5m tper=60n rfloat=1m span=10m
 
 * supply
 Vdd vdd 0 {vdd}

@@ -9,9 +9,13 @@ detect: channel and sequencer at top gain, a hit cycle of 32 echoes then a quiet
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 20u
 
-* threshold around the integrator common mode
-Vthp vthp_s 0 {0.5*vdd+vth/2}
-Vthn vthn_s 0 {0.5*vdd-vth/2}
+* threshold around vcm, the integrator common mode
+* The signal and threshold pairs of the comparator share one tail, so a
+* common-mode difference between them scales one pair's gain.  With the
+* threshold at half of vdd, 30 mV above the integrator's common mode at
+* ss_hot, a sample with 46 mV of margin did not fire.
+Vthp vthp_s 0 {0.485*vdd+vth/2}
+Vthn vthn_s 0 {0.485*vdd-vth/2}
 Rthp vthp_s vthp 100
 Rthn vthn_s vthn 100
 
