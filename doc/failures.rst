@@ -346,3 +346,15 @@ Supply bench over its CPU budget
 Reset edge at 1 ps
    A reset edge at 1 ps gave an impossible-delay warning from the
    cosimulation.  The reset is released at 1 ns.
+
+Threshold off the integrator's common mode
+   With the drawn core the tt output fell to 286 mV and the threshold was
+   reset to 143 mV, half of it.  detect then missed at ss_hot sample 8 with
+   46 mV of margin, and a nominal ss_hot run had missed with 45 mV.  The
+   comparator's signal and threshold pairs share one tail, and near the start
+   of a decision the devices are close to weak inversion, so a common-mode
+   difference between the pairs scales one pair's gain.  The threshold sat on
+   half of vdd, 30 mV above the integration nodes in that sample.  Rerun with
+   the threshold centred on vcm the same sample fired (detect, ss_hot sample
+   8, at 0.5, 0.495 and 0.485 vdd).  The bench now centres the threshold on
+   vcm.
