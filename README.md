@@ -104,10 +104,10 @@ bias lines between them.  `make layout` writes the GDS into `build/gds`.
 `signoff run signoff/int_core.toml` (kind analog) checks DRC in the KLayout
 deck and Magic's full rules, LVS with netgen and a capacitance-only
 extraction, and holds the project's own row core_linearity (the 32-window
-output of int_core alone within 10% of 32 steps) at the four corners.  In CI
-of revision 5d8a3ad it ended in SIGNOFF PASS, with core_linearity at
-3.05% at ss_hot (2.20% at best), and the planted layout fault (vcm and vcmfb swapped where cmfb
-meets gm_int) was caught by LVS.
+output of int_core alone within 10% of 32 steps) at the four corners. In CI of
+revision 5d8a3ad it ended in SIGNOFF PASS, with core_linearity at 3.05% at
+ss_hot (2.20% at best), and the planted layout fault (vcm and vcmfb swapped
+where cmfb meets gm_int) was caught by LVS.
 
 | cell | area | wiring capacitance |
 |---|---|---|
@@ -179,13 +179,15 @@ The run was made on revision 5d8a3ad with int_core extracted and took 18.3
 minutes of wall time and 49 CPU-minutes, four jobs at a time beside the yield
 run.
 
-In the first cut two crossings broke rows: vga_step at ss_lowrc (0.551 dB)
-and ff_highrc (0.527 dB), and the residual offset at ss_lowrc (1.017 mV
-3-sigma).  They are kept in CI in `signoff/crossings.toml`, whose rows name
-their corners and hold the specification's limits: vga_step and vga_gain at
-both, residual_offset with 30 samples and windows_linearity at ss_lowrc, on
-the extracted core.  In CI of revision 5d8a3ad that configuration ended in
-SIGNOFF PASS: vga_step 0.440 dB and vga_gain 1.51 dB at worst, both at ss_lowrc, and at ss_lowrc a residual offset of 0.70 mV 3-sigma and a linearity error of 4.87%.
+In the first cut two crossings broke rows: vga_step at ss_lowrc (0.551 dB) and
+ff_highrc (0.527 dB), and the residual offset at ss_lowrc (1.017 mV 3-sigma).
+They are kept in CI in `signoff/crossings.toml`, whose rows name their corners
+and hold the specification's limits: vga_step and vga_gain at both,
+residual_offset with 30 samples and windows_linearity at ss_lowrc, on the
+extracted core. In CI of revision 5d8a3ad that configuration ended in SIGNOFF
+PASS: vga_step 0.440 dB and vga_gain 1.51 dB at worst, both at ss_lowrc, and
+at ss_lowrc a residual offset of 0.70 mV 3-sigma and a linearity error of
+4.87%.
 
 ## CPU time
 
@@ -213,8 +215,9 @@ time on 8 cores, with int_core extracted where the bench uses it.
 | vcmi_loop | 3 s | 10 s | 4 |
 | gmr_loop | 3 s | 10 s | 4 |
 
-detect, offset and windows are over their budgets since the core is
-extracted: its netlist has 352 devices and 710 capacitors.  The whole CI run is given under Results.
+detect, offset and windows are over their budgets since the core is extracted:
+its flat netlist has 246 devices and 677 capacitors. The whole CI run is given
+under Results.
 
 ## Status
 
