@@ -31,7 +31,10 @@ Lhp xcore.hp vref 1k
 Lhn xcore.hn vref 1k
 Ldp xcore.dp vref 1k
 Ldn xcore.dn vref 1k
+* The sense node is xgm.csn in the schematic and xgm_csn in the extracted
+* core, so both names are choked; the one a netlist lacks is left dangling.
 Lcs xcore.xgm.csn vref 1k
+Lcsx xcore.xgm_csn vref 1k
 
 * mixer output, driven on one side for .noise
 Vsp srcp 0 dc 0.9 ac 1

@@ -358,3 +358,14 @@ Threshold off the integrator's common mode
    the threshold centred on vcm the same sample fired (detect, ss_hot sample
    8, at 0.5, 0.495 and 0.485 vdd).  The bench now centres the threshold on
    vcm.
+
+Noise bench choke on a renamed node
+   The noise bench chokes the integrator's common-mode sense node by its
+   schematic name, xgm.csn.  The extracted core names it xgm_csn, so with the
+   drawn core the choke hung on a new node and the sense node floated, and the
+   bench read 5.22 to 6.40 nV/rtHz.  Both names are choked now, and the figure
+   is 6.55 to 7.61 nV/rtHz at the locked corners with the drawn core 61 to 75%
+   of the noise power, and 8.37 nV/rtHz at ff with high passives, 1.98 V,
+   85 C, over the 8 nV/rtHz limit (noise at every corner and crossing).  The
+   core's noise is not yet split by block, because the extracted devices lose
+   their leaf names.

@@ -48,8 +48,8 @@ and comparator as schematics with estimated wire loads.
 | windows_linearity | at most 10% | 4.09% | ss_hot | extracted | met |
 | residual_offset | within 1 mV, 3-sigma | 0.79 mV | ss_cold, 30 samples | extracted | met |
 | residual_offset_stretch | within 0.5 mV, 3-sigma | 0.79 mV | ss_cold, 30 samples | extracted | stretch, missed |
-| input_noise | at most 8 nV/rtHz | 6.40 nV/rtHz | ss_hot | extracted, a .noise estimate of the whole chain with the gate open | met |
-| input_noise_stretch | at most 4 nV/rtHz | 6.40 nV/rtHz | ss_hot (5.22 at best) | extracted | stretch, missed |
+| input_noise | at most 8 nV/rtHz | 7.61 nV/rtHz | ss_hot | extracted, a .noise estimate of the whole chain with the gate open | met (see below) |
+| input_noise_stretch | at most 4 nV/rtHz | 7.61 nV/rtHz | ss_hot (5.85 at best) | extracted | stretch, missed |
 | supply_current | at most 6 mA | 2.58 mA | tt | extracted | met |
 | cmfb_phase_margin | at least 50 deg | 60.7 deg | ff_hot | schematic leaves | met |
 | servo_phase_margin | at least 50 deg | 83.6 deg | ff_hot | schematic leaves | met |
@@ -64,6 +64,15 @@ and comparator as schematics with estimated wire loads.
 | icm_phase_margin (own) | at least 50 deg | 94.8 deg | tt | schematic leaves | met |
 | vcmi_phase_margin (own) | at least 50 deg | 180 deg, loop gain under 0 dB | every corner | schematic | met |
 | core_linearity (own, int_core) | at most 10% | 3.05% | ss_hot | extracted, int_core alone | met |
+
+The input_noise figures above are not those of the CI run.  In that run the
+noise bench's choke on the common-mode sense node named the schematic's
+xgm.csn, which the extracted core calls xgm_csn, so the node floated and the
+bench gave 5.22 to 6.40 nV/rtHz.  With both names choked, `signoff sim
+signoff/regal_echo.toml noise` on revision 9fbeb4a plus that fix gives 6.55,
+5.85, 7.61 and 7.52 nV/rtHz at tt, ss_cold, ss_hot and ff_hot, with the drawn
+core 61 to 75% of the noise power.  The noise column of the crossings table
+comes from the same fixed bench.
 
 The CI run took 23.0 minutes of wall time and 169 CPU-minutes on 8 cores
 (`.ci/run` from a clean clone with an empty HOME): the three sign-offs, both
@@ -158,15 +167,15 @@ offset with 30 samples at the two slow crossings.
 
 | crossing | detect hit, quiet | out32 | vga_step | vga_gain | bandwidth | linearity | noise | startup | kickback |
 |---|---|---|---|---|---|---|---|---|---|
-| ff_cold | 1, 0 | 364 mV | 0.24 dB | 0.64 dB | 370 MHz | 3.25% | 4.62 nV/rtHz | 1.26 us | 2.33 mV (missed) |
-| ff_lowv | 1, 0 | 290 mV | 0.17 dB | 1.31 dB | 336 MHz | 5.63% | 6.01 nV/rtHz | 1.25 us | 2.39 mV (missed) |
-| ss_lowrc | 1, 0 | 292 mV | 0.44 dB | 1.51 dB | 308 MHz | 4.87% | 6.10 nV/rtHz | 1.18 us | 2.55 mV (missed) |
-| ff_highrc | 1, 0 | 217 mV | 0.37 dB | 0.38 dB | 262 MHz | 3.26% | 6.24 nV/rtHz | 1.43 us | 1.92 mV |
-| ss_highv | 1, 0 | 272 mV | 0.19 dB | 0.52 dB | 252 MHz | 2.79% | 4.77 nV/rtHz | 1.25 us | 2.04 mV (missed) |
-| sf_hot | 1, 0 | 253 mV | 0.07 dB | 0.72 dB | 283 MHz | 4.21% | 6.20 nV/rtHz | 1.20 us | 1.91 mV |
-| fs_hot | 1, 0 | 244 mV | 0.15 dB | 0.79 dB | 265 MHz | 5.68% | 6.10 nV/rtHz | 1.33 us | 2.15 mV (missed) |
+| ff_cold | 1, 0 | 364 mV | 0.24 dB | 0.64 dB | 370 MHz | 3.25% | 5.83 nV/rtHz | 1.26 us | 2.33 mV (missed) |
+| ff_lowv | 1, 0 | 290 mV | 0.17 dB | 1.31 dB | 336 MHz | 5.63% | 7.48 nV/rtHz | 1.25 us | 2.39 mV (missed) |
+| ss_lowrc | 1, 0 | 292 mV | 0.44 dB | 1.51 dB | 308 MHz | 4.87% | 7.19 nV/rtHz | 1.18 us | 2.55 mV (missed) |
+| ff_highrc | 1, 0 | 217 mV | 0.37 dB | 0.38 dB | 262 MHz | 3.26% | 8.37 nV/rtHz (missed) | 1.43 us | 1.92 mV |
+| ss_highv | 1, 0 | 272 mV | 0.19 dB | 0.52 dB | 252 MHz | 2.79% | 5.89 nV/rtHz | 1.25 us | 2.04 mV (missed) |
+| sf_hot | 1, 0 | 253 mV | 0.07 dB | 0.72 dB | 283 MHz | 4.21% | 7.59 nV/rtHz | 1.20 us | 1.91 mV |
+| fs_hot | 1, 0 | 244 mV | 0.15 dB | 0.79 dB | 265 MHz | 5.68% | 7.37 nV/rtHz | 1.33 us | 2.15 mV (missed) |
 
-Every crossing meets the specification's rows: the phase margins are at least
+Every crossing meets the specification's rows but one: the input noise at ff_highrc is 8.37 nV/rtHz against 8.  The phase margins are at least
 59.5 degrees (cmfb), 83.5 (servo) and 94.0 (icm), supply current at most
 3.3 mA and the stored tie charge at most 0.011 mV.  The comparator's own
 kickback row misses at five crossings, as it does at tt and ff_hot.
