@@ -28,23 +28,30 @@ module sequencer (
 
   // Period counter as a divide-by-8 prescaler and a 4-bit count of its
   // carries, so no stage carries more than four bits. count = 8 high + low.
+  // The end of the period and the prescaler's carry are decoded one count
+  // ahead into flops, so the counter and the az logic see only flop outputs.
   logic [2:0] low;
   logic [3:0] high;
   logic       period_end;
-
-  assign period_end = (high == 4'(LAST_COUNT / 8)) && (low == 3'(LAST_COUNT % 8));
+  logic       carry;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       low <= '0;
       high <= '0;
-    end else if (period_end) begin
-      low <= '0;
-      high <= '0;
+      period_end <= 1'b0;
+      carry <= 1'b0;
     end else begin
-      low <= low + 3'd1;
-      if (low == 3'd7)
-        high <= high + 4'd1;
+      period_end <= (high == 4'((LAST_COUNT - 1) / 8)) && (low == 3'((LAST_COUNT - 1) % 8));
+      carry <= (low == 3'd6);
+      if (period_end) begin
+        low <= '0;
+        high <= '0;
+      end else begin
+        low <= low + 3'd1;
+        if (carry)
+          high <= high + 4'd1;
+      end
     end
   end
 
@@ -85,26 +92,31 @@ module sequencer (
   end
 
   // Window count and the end of the cycle
+  // The window count follows the registered gate, one clock behind the match,
+  // because it is read only at the next gate.
   logic [4:0] windows;
   logic       final_window;
   logic [4:0] settle;
   logic       armed;
   logic       fire;
+  logic       fired;
   logic       last_fire;
   logic       az_state;
   logic       clear;
 
   assign fire = armed && match;
   assign last_fire = fire && final_window;
-  assign clear = az_state || last_fire || (tail != '0);
+  assign clear = az_state || (tail != '0);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      fired <= 1'b0;
       windows <= '0;
       final_window <= 1'b0;
       tail <= '0;
     end else begin
-      if (fire) begin
+      fired <= fire;
+      if (fired) begin
         windows <= windows + 5'd1;
         final_window <= (windows == 5'(WINDOWS - 2));
       end
@@ -113,37 +125,58 @@ module sequencer (
   end
 
   // Settle count after az
-  // It restarts on the last gate as well, so no gate can follow it before az.
+  // A 5-bit LFSR counts the settle clocks, because an incrementer's carry
+  // chain missed the 3 ns period at the slow library. It restarts one clock
+  // after the last gate, through tail, and stays armed over that clock, when
+  // the match is already low, so no gate can follow the last one before az.
+  function automatic logic [4:0] settle_step(input logic [4:0] state);
+    return {state[3:0], state[4] ^ state[2]};
+  endfunction
+
+  function automatic logic [4:0] settle_after(input int steps);
+    logic [4:0] state;
+    state = 5'b00001;
+    for (int step = 0; step < steps; step++)
+      state = settle_step(state);
+    return state;
+  endfunction
+
+  localparam logic [4:0] SETTLE_START = settle_after(0);
+  localparam logic [4:0] SETTLE_LAST = settle_after(SETTLE_CLOCKS - 2);
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      settle <= '0;
+      settle <= SETTLE_START;
       armed <= 1'b0;
     end else if (clear) begin
-      settle <= '0;
+      settle <= SETTLE_START;
       armed <= 1'b0;
     end else if (!armed) begin
-      settle <= settle + 5'd1;
-      armed <= (settle == 5'(SETTLE_CLOCKS - 2));
+      settle <= settle_step(settle);
+      armed <= (settle == SETTLE_LAST);
     end
   end
 
   // Auto-zero, 4 periods from reset and 64 clocks after every cycle
   // az_state is an internal copy of az, so the output flops drive only the
-  // pins.
+  // pins. az_full marks the 64th clock of az, decoded a clock ahead from a
+  // count of 62 or more, because the count stops at 63.
   logic [5:0] az_clocks;
+  logic       az_full;
   logic       startup;
   logic [1:0] startup_periods;
   logic       az_end;
 
   assign az_end = startup
       ? (period_end && (startup_periods == 2'(STARTUP_PERIODS - 1)))
-      : (az_clocks == 6'(AZ_CLOCKS - 1));
+      : az_full;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       startup <= 1'b1;
       startup_periods <= '0;
       az_clocks <= '0;
+      az_full <= 1'b0;
       az_state <= 1'b1;
       az <= 1'b1;
       dump <= 1'b1;
@@ -155,6 +188,7 @@ module sequencer (
         az_clocks <= '0;
       else if (az_clocks != '1)
         az_clocks <= az_clocks + 6'd1;
+      az_full <= az_state && (az_clocks[5:1] == '1);
 
       if (az_state && az_end) begin
         startup <= 1'b0;
@@ -163,7 +197,7 @@ module sequencer (
         dump <= 1'b0;
       end else if (tail[3]) begin
         az_state <= 1'b1;
-          az <= 1'b1;
+        az <= 1'b1;
         dump <= 1'b1;
       end
     end

@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "rtl" / "sequencer.sv"
 BENCH = ROOT / "tests" / "cases" / "sequencer_tb.sv"
+MONITOR = ROOT / "benches" / "seq_monitor.sv"
 
 
 def run_bench(work, design=DESIGN):
@@ -20,7 +21,7 @@ def run_bench(work, design=DESIGN):
         pytest.fail("iverilog and vvp must be on PATH to run the sequencer testbench")
 
     image = work / "sequencer_tb.vvp"
-    subprocess.run([iverilog, "-g2012", "-o", str(image), str(design), str(BENCH)],
+    subprocess.run([iverilog, "-g2012", "-o", str(image), str(design), str(MONITOR), str(BENCH)],
                    check=True, capture_output=True, text=True)
     run = subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True,
                          timeout=300, cwd=work)
