@@ -7,16 +7,20 @@ PYTHON_EXE ?= python3
 CORNER  ?= tt
 BENCH   ?= detect
 
-VVP     := $(BUILD)/detect_top.vvp
+VVP     := $(BUILD)/detect_top.vvp $(BUILD)/gain_change_top.vvp
 RTL     := rtl/detect_top.sv rtl/sequencer.sv
 
-.PHONY: all detect bench test signoff plots clean yield crossings layout layout-plot
+.PHONY: all detect bench test signoff plots clean yield crossings layout layout-plot model-records
 
 all: $(VVP) layout
 
+# gain request from code 6 to 7 after the 16th gate of a quiet first cycle,
+# echoes in the second
+$(BUILD)/gain_change_top.vvp: WRAPPER_PARAMS := -Pdetect_top.GAIN=6 -Pdetect_top.NEXT_GAIN=7 -Pdetect_top.GAIN_STEP_GATE=16 -Pdetect_top.ECHO_FIRST_GATE=32
+
 $(VVP): $(RTL)
 	@mkdir -p $(BUILD)
-	iverilog -g2012 -Wall -o $@ $(RTL)
+	iverilog -g2012 -Wall $(WRAPPER_PARAMS) -o $@ $(RTL)
 
 # detection at typical: verdict and margins
 detect: $(VVP) layout
@@ -44,10 +48,21 @@ yield: $(VVP) layout
 clean:
 	rm -rf $(BUILD)
 
+# records on the real-number model: detection against echo amplitude with the
+# sign-off's spreads, and the output against the number of windows, from the
+# parameters and values.csv of the last sign-off run
+RECORD_SPEC    ?= build/signoff/regal_echo/spec
+RECORD_CORNERS ?= tt ss_hot
+RECORD_SAMPLES ?= 20
+model-records:
+	@for corner in $(RECORD_CORNERS); do \
+	  $(PYTHON) tools/model_records.py $(RECORD_SPEC) $$corner build/records $(RECORD_SAMPLES) $(JOBS) || exit 1; \
+	done
+
 # datasheet plots from the last sign-off run
 plots:
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
-	$(PYTHON) tools/plots.py build/signoff/regal_echo/spec doc/img
+	$(PYTHON) tools/plots.py build/signoff/regal_echo/spec doc/img build/records
 
 # every bench once at each crossed corner, then the residual offset with
 # 30 samples at the two slow crossings; tables in build/crossings/*/spec/table.md

@@ -7,7 +7,10 @@ module detect_top #(
   parameter int GAIN = 7,
   parameter int ECHO_DELAY = 250,
   parameter int ECHO_WIDTH = 1000,
-  parameter int ECHO_GATES = 32
+  parameter int ECHO_GATES = 32,
+  parameter int ECHO_FIRST_GATE = 0,
+  parameter int NEXT_GAIN = GAIN,
+  parameter int GAIN_STEP_GATE = 0
 ) (
   input  logic       tie,
   output logic [7:0] controls
@@ -17,6 +20,7 @@ module detect_top #(
   logic       rst_n = 1'b1;
   logic       gate, dump, az, strobe, tx;
   logic [2:0] g;
+  logic [2:0] gain = 3'(GAIN);
 
   // Clock and reset
   // The clock lives here, so ngspice only steps where an output moves.
@@ -33,7 +37,7 @@ module detect_top #(
     .clk(clk),
     .rst_n(rst_n),
     .rng(7'(RANGE)),
-    .gain(3'(GAIN)),
+    .gain(gain),
     .gate(gate),
     .dump(dump),
     .az(az),
@@ -42,7 +46,7 @@ module detect_top #(
     .g(g)
   );
 
-  // Echo in the gates of the first cycle only
+  // Echo in ECHO_GATES gates from gate ECHO_FIRST_GATE, the first cycle by default
   // ECHO_DELAY is counted from the rising gate. With 250 ps the pulse, late
   // by the VGA delay, sits in the middle of the 3 ns window; at tt the
   // integrated step falls by 2% at 0 ps and by 7% at 1 ns.
@@ -50,12 +54,19 @@ module detect_top #(
   int   gates = 0;
 
   always @(posedge gate) begin
-    if (gates < ECHO_GATES) begin
+    if (gates >= ECHO_FIRST_GATE && gates < ECHO_FIRST_GATE + ECHO_GATES) begin
       echo <= #(ECHO_DELAY) 1'b1;
       echo <= #(ECHO_DELAY + ECHO_WIDTH) 1'b0;
     end
     gates <= gates + 1;
   end
+
+  // Gain request, stepped as gate GAIN_STEP_GATE ends
+  // The sequencer must hold the old code until the next az. With
+  // GAIN_STEP_GATE at 0 the request never moves.
+  always @(negedge gate)
+    if (GAIN_STEP_GATE > 0 && gates == GAIN_STEP_GATE)
+      gain <= 3'(NEXT_GAIN);
 
   assign controls = {echo, g[2], g[1], g[0], strobe, az, dump, gate};
 

@@ -31,6 +31,14 @@ def run_wrapper(work, bench=BENCH):
     return figures, run.stdout
 
 
+def deck_text(deck):
+    """The deck with its includes from its own folder written in place."""
+    def inline(match):
+        included = deck.parent / match.group(1)
+        return included.read_text() if included.parent == deck.parent else match.group(0)
+    return re.sub(r"^\.include (\S+)$", inline, deck.read_text(), flags=re.MULTILINE)
+
+
 def spice_time(text):
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
     number = re.fullmatch(r"([0-9.]+)([fpnum]?)", text.lower())
@@ -47,7 +55,7 @@ def test_wrapper_echoes_and_strobes(tmp_path):
 
 def test_deck_runs_past_the_second_strobe(tmp_path):
     figures, _ = run_wrapper(tmp_path)
-    stop = re.search(r"^tran\s+\S+\s+(\S+)", DECK.read_text(), re.MULTILINE)
+    stop = re.search(r"^tran\s+\S+\s+(\S+)", deck_text(DECK), re.MULTILINE)
     assert stop, "no tran line in the detection deck"
     # the quiet decision is read as the strobe falls, 3 ns after it rises
     assert spice_time(stop.group(1)) > (figures["second_strobe_ns"] + 10) * 1e-9
@@ -55,7 +63,7 @@ def test_deck_runs_past_the_second_strobe(tmp_path):
 
 def test_deck_bit_order_matches_wrapper():
     wrapper = WRAPPER.read_text()
-    deck = DECK.read_text()
+    deck = deck_text(DECK)
 
     packed = re.search(r"assign controls = \{([^}]*)\};", wrapper)
     assert packed, "wrapper packs no controls"
@@ -68,7 +76,7 @@ def test_deck_bit_order_matches_wrapper():
 
 
 def test_deck_cosimulation_model():
-    deck = DECK.read_text()
+    deck = deck_text(DECK)
     model = re.search(r"^\.model sequencer d_cosim (.*)$", deck, re.MULTILINE)
     assert model, "no d_cosim model"
     assert 'simulation="ivlng"' in model.group(1)
@@ -107,7 +115,7 @@ def test_breakpoints_cover_every_edge(tmp_path):
     edges = [int(t) for t in re.findall(r"^edge (\d+)$", output, re.MULTILINE)]
     assert len(edges) > 200, "the wrapper listed too few edges"
 
-    deck = DECK.read_text()
+    deck = deck_text(DECK)
     stop = spice_time(re.search(r"^tran\s+\S+\s+(\S+)", deck, re.MULTILINE).group(1))
     corners = breakpoints(deck, stop)
     assert 1184300 in corners, "the fine breakpoints are not read"
@@ -116,6 +124,6 @@ def test_breakpoints_cover_every_edge(tmp_path):
 
 
 def test_breakpoint_check_sees_a_moved_gate():
-    deck = DECK.read_text().replace("pulse(0 1 1183.5n", "pulse(0 1 1186.5n")
-    assert deck != DECK.read_text()
+    deck = deck_text(DECK).replace("pulse(0 1 1183.5n", "pulse(0 1 1186.5n")
+    assert deck != deck_text(DECK)
     assert 1184750 not in breakpoints(deck, 18.5e-6)
