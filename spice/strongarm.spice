@@ -98,4 +98,14 @@ Cw_qb qb vss 1f  $ estimated wire load
 Cw_qm qm vss 0.5f  $ estimated wire load
 Cw_qbm qbm vss 0.5f  $ estimated wire load
 
+* kickback dummies
+* Each input gate also couples to the opposite drain through an eighth-size
+* device with source and drain tied, which cancels part of the kick that the
+* pair's own Cgd sends back while it is in triode.  Half-size dummies cancelled
+* it all but slowed the decision past the strobe at ss_hot.
+Xdinp ny inp ny vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ eighth of Xinp
+Xdinn nx inn nx vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ eighth of Xinn
+Xdrefn ny refn ny vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ eighth of Xrefn
+Xdrefp nx refp nx vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ eighth of Xrefp
+
 .ends strongarm
