@@ -39,13 +39,18 @@ Rinp inp_e inp_f {rfloat}
 Rinn inn_e inn_f {rfloat}
 XRinp inp_f inp 0 sky130_fd_pr__res_high_po w=0.35 l=10.77 $ 10 kohm, as the threshold inputs
 XRinn inn_f inn 0 sky130_fd_pr__res_high_po w=0.35 l=10.77 $ 10 kohm, as the threshold inputs
-XCinp inp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, the integration cap
-XCinn inn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, the integration cap
+XCinp inp icm sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, the integration cap
+XCinn inn icm sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, the integration cap
 
 * strobe, one 3 ns clock high
 Vstrobe strobe 0 pulse(0 {vdd} {tper/2-50p} 100p 100p 2.9n {tper})
 
 Xcmp vdd 0 inp inn refp refn strobe det strongarm
+
+* common-mode node of the integration caps
+* Placed after the comparator so that its devices keep their mismatch draws.
+XCicm icm 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, the integrator's common-mode cap
+XRicm icm 0 0 sky130_fd_pr__res_high_po w=0.35 l=430 $ 400 kohm, its DC path
 Cdet det 0 10f
 
 .control

@@ -321,8 +321,23 @@ Sequencer and detection bench
 Sequencer slack
    A 7-bit compare and the control logic in one clock gave -2.2 ns in a
    synthesis-only timing run at ss_n40C_1v60 with 5% derate.  Registering the
-   match and the flags brought it to -0.54 ns before sizing.  The stock flow
-   has not been run yet.
+   match and the flags brought it to -0.54 ns before sizing.  Through the
+   stock flow the same design gave -0.41 ns at the slow library, with nine
+   failing endpoints on the prescaler's carry into the high count, the start-up
+   period count, the window count and the az state.  The period end and the
+   prescaler carry are now decoded one count ahead into flops, the end of az
+   one clock ahead, the window count follows a registered copy of the gate,
+   and the settle count is a 5-bit LFSR.  The kit's half-adder cells were then
+   the last misses (-0.16 ns and -0.26 ns), so synthesis maps the incrementers
+   from plain gates.  The flow now closes with 0.19 ns of setup and 0.16 ns of
+   hold slack (seq_flow), and a comparison with the earlier design over
+   166,742 clocks finds no output that moved.
+
+Reset removal at the slow library
+   Timed from the rising clock edge, the release of rst_n missed its removal
+   check by 0.41 ns at the slow library, and hold repair did not fix it.  The
+   constraints now launch rst_n from the falling edge, so the chip's reset
+   synchroniser must release it there.
 
 Time-step errors in the cosimulation
    ngspice rejected a step after Icarus had already run past it, and the run
@@ -369,3 +384,65 @@ Noise bench choke on a renamed node
    85 C, over the 8 nV/rtHz limit (noise at every corner and crossing).  The
    core's noise is not yet split by block, because the extracted devices lose
    their leaf names.
+
+Gain change read at the lower code
+   The first gain change case put the echoes in the cycle at code 6 in which
+   the request moves.  At ss_hot code 6 gives 148 mV against the 143 mV
+   threshold, which is set for code 7, and the comparator did not fire
+   (gain_change, ss_hot).  The threshold follows the code in use, so that case
+   tested the threshold and not the change.  The case now runs the code 6
+   cycle without echo, where a request that took effect at once would show as
+   a false alarm, and the echoes in the next cycle at code 7.
+
+Model
+-----
+
+Model stepping for microseconds after each echo
+   The VGA model stepped until its poles fell under 0.1 uV, but the coupling
+   high-pass leaves a tail of about 0.25 mV that lasts microseconds, so the
+   20 ps tick ran through most of every period and 100 cycles took minutes.
+   The model now steps while the poles still move away from that slow tail,
+   and restarts the poles on it after a pause (20 s for 100 cycles).
+
+Held inputs read with the loss of their own windows
+   The core parameters came from held-input steps taken at about 40 mV of
+   output, where each window also loses 0.15% of what it holds, so Gm/C read
+   4% low.  The fit now puts the loss of each window back before it uses the
+   step.
+
+Reset read as a strobe
+   The model bench counted the fall of strobe from unknown to 0 at reset as a
+   decision, so its first echo cycle came out as the second.  Only a fall after
+   a rise counts now.
+
+Comparator kickback, third attempt
+   After half-size dummies (too slow at ss_hot) and a shorter, wider pair (7%
+   of the signal on its gates), the dummies are now an eighth of the pair, on
+   the same inputs and opposite drains.  The kickback is 0.96 mV at tt and
+   1.47 mV at ff_hot, the decision at ss_hot takes 2.32 ns against 2.25 ns
+   without them, and quarter-size dummies (0.54 mV, 2.71 ns) were slower than
+   we wanted at ss_hot (comparator at the four corners, detect at ss_hot with
+   8 samples).  Placed among the pairs, the new devices shifted the mismatch
+   draw of every device after them, and the offset over 30 samples read
+   5.16 mV at tt against 4.67 mV before.  Placed last, the other devices keep
+   their draws and the offset is 4.35 mV at 3 sigma (comparator, tt and ss_hot,
+   30 samples).  The spread between those two draws shows that this row has
+   little margin.
+
+Signal pair below the threshold pair at the decision
+   make yield missed one sample in 30 at ss_hot (sample 70010 of seed 7),
+   with 168 mV against the 143 mV threshold, before and after the kickback
+   dummies.  Its waveforms showed why: when the tail turns on, the pairs'
+   Cgs pull their gates down, and intp and intn fell by 155 mV in common mode
+   while refp and refn fell by 73 mV.  The integration caps return to icm,
+   which has only 2 pF to vss, so the integration nodes hold about a third of
+   the common-mode capacitance of the threshold nodes, whose caps went to vss.
+   The signal pair then decided 50 to 75 mV lower than the threshold pair,
+   with less gm, and its 24 mV of differential overdrive against both large
+   inputs was not enough.  The threshold caps now return to a copy of icm
+   (2 pF to vss, 400 kohm for DC), and the comparator bench holds its inputs
+   the same way.  The same 30 samples at ss_hot now all fire (detect, seed 7),
+   the kickback is 0.1 mV at tt, and the offset over 30 samples is 4.18 mV at
+   3 sigma with the draws of the earlier run kept (comparator, tt and
+   ss_hot).  With the bench's new devices placed ahead of the comparator, the
+   draw changed and read 5.17 mV, so this row stays close to its limit.

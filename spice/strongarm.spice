@@ -41,8 +41,8 @@ Xrefp ny refp tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=6
 * caps.
 Xrrefp vthp refp vss sky130_fd_pr__res_high_po w=0.35 l=10.77 $ 10 kohm, 20 ns with the cap
 Xrrefn vthn refn vss sky130_fd_pr__res_high_po w=0.35 l=10.77 $ 10 kohm, matched to Xrrefp
-Xcrefp refp vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  $ 2 pF, the integration cap's size so both track the cap corner
-Xcrefn refn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  $ 2 pF, the integration cap's size so both track the cap corner
+Xcrefp refp refcm sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  $ 2 pF, the integration cap's size so both track the cap corner
+Xcrefn refn refcm sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  $ 2 pF, the integration cap's size so both track the cap corner
 
 * regenerative latch
 Xlnx outx outy nx vss sky130_fd_pr__nfet_01v8 w=6 l=0.6 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 3.6 um2, 1.8 mV of Vt, divided by the pairs' gain before regeneration
@@ -97,6 +97,7 @@ Cw_q q vss 1f  $ estimated wire load
 Cw_qb qb vss 1f  $ estimated wire load
 Cw_qm qm vss 0.5f  $ estimated wire load
 Cw_qbm qbm vss 0.5f  $ estimated wire load
+Cw_refcm refcm vss 2f  $ estimated wire load
 
 * kickback dummies
 * Each input gate also couples to the opposite drain through an eighth-size
@@ -107,5 +108,15 @@ Xdinp ny inp ny vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 Xdinn nx inn nx vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ eighth of Xinn
 Xdrefn ny refn ny vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ eighth of Xrefn
 Xdrefp nx refp nx vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ eighth of Xrefp
+
+* threshold common-mode hold
+* The integration caps return to a node with 2 pF to vss, so the strobe's
+* common-mode kick moves intp and intn about twice as far as caps to vss would.
+* The threshold caps return to a copy of that node, so both pairs drop alike.
+* With caps to vss the signal pair sat 50 to 75 mV below the threshold pair
+* during the decision at ss_hot, lost gm against it, and a sample with 25 mV
+* of differential overdrive did not fire.
+Xcrefcm refcm vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  $ 2 pF, as the integrator's own common-mode cap
+Xrrefcm refcm vss vss sky130_fd_pr__res_high_po w=0.35 l=430 $ 400 kohm, a DC path for the node, as on the integrator's side
 
 .ends strongarm
