@@ -124,11 +124,14 @@ which run covers a finding today and which run is still to come.
      - A 3-sigma margin budget at the slow corners: gain 0.5 dB, residual
        offset 0.25 mV, comparator offset 5 mV, kickback 2 mV.  The comparator
        bench measures offset with samples and kickback, each with a row of
-       the project's own.  Both rows are still open, and detect does not yet
-       print margins after the sample's own comparator offset.
+       the project's own.  Both rows are met now, the kickback with
+       eighth-size dummies on the comparator's pairs.  The threshold caps
+       return to a copy of the integrator's common-mode node, so both pairs
+       fall alike at the strobe.  detect still does not print margins after
+       the sample's own comparator offset.
      - comparator with 30 samples at tt and ss_hot (rows comparator_offset
-       and comparator_kickback, open), ``make yield`` (detect with 30 samples
-       of another draw at ss_hot and ss_cold, recorded in the README).
+       and comparator_kickback), ``make yield`` (detect with 30 samples of
+       another draw at ss_hot and ss_cold, recorded in the README).
    * - F3
      - At slow transistors with low passives (1.62 V, 85 C) vga_step was
        0.551 dB, with the bias loop PMOS 54 mV above Vdsat and the g2 switch

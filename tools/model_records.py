@@ -7,8 +7,9 @@ SPEC_DIR is a sign-off run's spec folder: its model/CORNER/model_params.txt give
 block parameters, and its values.csv the spreads (residual_offset and comparator_offset
 at three sigma, input_noise). Two records are written to OUT_DIR:
 detection_CORNER.md, the detection probability and false-alarm rate against the echo
-amplitude over SAMPLES mismatch draws of 40 cycles each, and windows_CORNER.md, the
-output after each window of a cycle against the first window's step times the count.
+amplitude over SAMPLES mismatch draws of 40 cycles each (none with SAMPLES 0), and
+windows_CORNER.md, the output after each window of a cycle against the first window's
+step times the count.
 """
 import csv
 import random
@@ -157,16 +158,18 @@ def main(argv):
     spreads = (spread(values, "residual_offset", corner), spread(values, "comparator_offset", corner),
                spread(values, "input_noise", corner))
 
-    workdir = out / f"work_{corner}"
+    workdir = (out / f"work_{corner}").resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     image = compile_model(workdir)
-    text, table = detection_record(image, workdir, params, corner, samples, jobs, spreads)
-    (out / f"detection_{corner}.md").write_text(text)
-    (out / f"detection_{corner}.csv").write_text("echo_mv,detection,false_alarm\n" + "".join(f"{a},{d},{f}\n" for a, d, f in table))
+    if samples > 0:
+        text, table = detection_record(image, workdir, params, corner, samples, jobs, spreads)
+        (out / f"detection_{corner}.md").write_text(text)
+        (out / f"detection_{corner}.csv").write_text("echo_mv,detection,false_alarm\n" + "".join(f"{a},{d},{f}\n" for a, d, f in table))
     text, levels = windows_record(image, workdir, params, corner)
     (out / f"windows_{corner}.md").write_text(text)
     (out / f"windows_{corner}.csv").write_text("windows,output_mv\n" + "".join(f"{n},{v}\n" for n, v in enumerate(levels, 1)))
-    print((out / f"detection_{corner}.md").read_text())
+    if samples > 0:
+        print((out / f"detection_{corner}.md").read_text())
     print((out / f"windows_{corner}.md").read_text())
 
 

@@ -73,12 +73,14 @@ module model_tb;
   real first_mv;
   logic deciding = 1'b0;
 
+  // Each level is read 5 ns after its gate rises, after the window has
+  // closed and before the last one's strobe kicks the output.
   int windows = 0;
 
   always @(posedge gate)
     if (trace && cycle == 0) begin
       windows++;
-      #8000 $display("window_%0d_mv = %.4f", windows, vout * 1000.0);
+      #5000 $display("window_%0d_mv = %.4f", windows, vout * 1000.0);
     end
 
   always @(posedge strobe) begin

@@ -27,66 +27,71 @@ extracted netlist.
 
 ## Results
 
-The figures below come from the sign-off in CI of revision 5d8a3ad (`signoff
-run` on each configuration in `signoff/`, from a clean clone).  The corners
-are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, res and cap high), ss_hot
-(1.62 V, 85 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap low).
-A row with samples runs fixed-seed mismatch at its corners.  "Extracted" means
-that int_core is the capacitance extraction of its layout, with the VGA, bias
-and comparator as schematics with estimated wire loads.
+The figures below come from `signoff run signoff/regal_echo.toml -j 8
+--release` on revision 4a50d4a, run on this machine (15.4 minutes of wall
+time, SIGNOFF PASS); the later revisions change only documents, plots and the
+model records' script.  The corners are
+tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, res and cap high), ss_hot (1.62 V,
+85 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap low).  A row
+with samples runs fixed-seed mismatch at its corners.  "Extracted" means that
+int_core is the capacitance extraction of its layout, with the VGA, bias and
+comparator as schematics with estimated wire loads.
 
 | row | limit | worst figure | where | view | result |
 |---|---|---|---|---|---|
 | detect_typical_hit | hit = 1 | 1 | tt | extracted | met |
 | detect_typical_quiet | false_alarm = 0 | 0 | tt | extracted | met |
-| threshold_half | 0.45 to 0.55 | 0.500 | tt | extracted | met |
-| detect_hit | hit = 1 | 1 in all 32 runs, smallest hit margin 46 mV | ss_hot, 4 corners x 8 samples | extracted | met |
-| detect_quiet | false_alarm = 0 | 0 in all 32 runs, smallest quiet margin 75 mV | ff_hot, 4 corners x 8 samples | extracted | met |
+| threshold_half | 0.45 to 0.55 | 0.502 | tt | extracted | met |
+| detect_hit | hit = 1 | 1 in all 32 runs, smallest hit margin 45.3 mV | ss_hot sample 8, 4 corners x 8 samples | extracted | met |
+| detect_quiet | false_alarm = 0 | 0 in all 32 runs, smallest quiet margin 75.5 mV | ff_hot sample 5, 4 corners x 8 samples | extracted | met |
 | vga_step | at most 0.5 dB | 0.192 dB | ff_hot | schematic, extracted core as load | met |
 | vga_gain | at most 2.5 dB | 1.010 dB | ff_hot | schematic, extracted core as load | met |
 | vga_bandwidth | at least 200 MHz | 231.3 MHz | ss_hot | schematic with wire loads | met |
 | windows_linearity | at most 10% | 4.09% | ss_hot | extracted | met |
 | residual_offset | within 1 mV, 3-sigma | 0.79 mV | ss_cold, 30 samples | extracted | met |
 | residual_offset_stretch | within 0.5 mV, 3-sigma | 0.79 mV | ss_cold, 30 samples | extracted | stretch, missed |
-| input_noise | at most 8 nV/rtHz | 7.61 nV/rtHz | ss_hot | extracted, a .noise estimate of the whole chain with the gate open | met (see below) |
+| input_noise | at most 8 nV/rtHz | 7.61 nV/rtHz | ss_hot | extracted, a .noise estimate of the whole chain with the gate open | met |
 | input_noise_stretch | at most 4 nV/rtHz | 7.61 nV/rtHz | ss_hot (5.85 at best) | extracted | stretch, missed |
 | supply_current | at most 6 mA | 2.58 mA | tt | extracted | met |
 | cmfb_phase_margin | at least 50 deg | 60.7 deg | ff_hot | schematic leaves | met |
 | servo_phase_margin | at least 50 deg | 83.6 deg | ff_hot | schematic leaves | met |
 | startup | at most 5 us | 1.30 us | ff_hot | extracted | met |
-| model_agreement, model_cycles | | | | | model not written yet (pending) |
-| sequencer_bench, _checks, _reset, _routed, _setup, _hold, _derate | | | | | benches and flow not written yet (pending) |
+| model_agreement | at most 5% | 2.41% | ss_hot (0.97% at ff_hot) | model against extracted | met |
+| model_cycles | at least 100 | 100 | every corner | model | met |
+| sequencer_bench, sequencer_bench_checks | 0 failures, at least 100 checks | 0 failures in 105,810 checks | no corner | sequencer RTL and model | met |
+| sequencer_reset | 0 unknown outputs | 0 | no corner | sequencer RTL in Icarus | met |
+| sequencer_routed, _setup, _hold, _derate | 0 violations, slack at least 0, derate at least 5% | 0, 0.193 ns, 0.156 ns, 5% | ss_n40C_1v60 and ff_n40C_1v95 | routed sky130hd netlist | met |
 | tie_release_stored (own) | at most 0.1 mV | 0.0099 mV | ff_hot | schematic, extracted core as load | met |
 | vga_gain7_mismatch (own) | within 0.5 dB, 3-sigma | 0.42 dB | ss_hot, 30 samples | schematic, extracted core as load | met |
-| comparator_offset (own) | within 5 mV, 3-sigma | 4.67 mV | tt, 30 samples | schematic | met |
-| comparator_kickback (own) | at most 2 mV | 2.66 mV | ff_hot (1.65 at best) | schematic | missed (pending) |
+| comparator_offset (own) | within 5 mV, 3-sigma | 4.18 mV | tt, 30 samples | schematic | met |
+| comparator_kickback (own) | at most 2 mV | 1.20 mV | ff_hot | schematic | met |
+| gain_change_quiet, _hit, _held (own) | no false alarm, a hit, g held | 0, 1, 0 | tt and ss_hot | extracted | met |
+| model_hits, model_quiet (own) | 50 of 50 hits, no false alarm | 50, 0 | every corner | model | met |
 | gmr_phase_margin (own) | at least 50 deg | 180 deg, loop gain under 0 dB | every corner | schematic | met |
 | icm_phase_margin (own) | at least 50 deg | 94.8 deg | tt | schematic leaves | met |
 | vcmi_phase_margin (own) | at least 50 deg | 180 deg, loop gain under 0 dB | every corner | schematic | met |
 | core_linearity (own, int_core) | at most 10% | 3.05% | ss_hot | extracted, int_core alone | met |
 
-The input_noise figures above are not those of the CI run.  In that run the
-noise bench's choke on the common-mode sense node named the schematic's
-xgm.csn, which the extracted core calls xgm_csn, so the node floated and the
-bench gave 5.22 to 6.40 nV/rtHz.  With both names choked, `signoff sim
-signoff/regal_echo.toml noise` on revision 9fbeb4a plus that fix gives 6.55,
-5.85, 7.61 and 7.52 nV/rtHz at tt, ss_cold, ss_hot and ff_hot, with the drawn
-core 61 to 75% of the noise power.  The noise column of the crossings table
-comes from the same fixed bench.
+All four planted faults of that configuration were caught (226 s): the g0
+shunt gate in phase by vga_step, the series switches left closed by
+tie_release_stored, the inverted g2 switch by model_hits, and the early
+strobe by sequencer_bench.  The layout fault is caught by LVS in the int_core
+configuration.
 
-The CI run took 23.0 minutes of wall time and 169 CPU-minutes on 8 cores
-(`.ci/run` from a clean clone with an empty HOME): the three sign-offs, both
-builds and 38 passed tests.  It ended in SIGNOFF PASS for int_core and
-crossings and SIGNOFF OPEN for regal_echo, whose open rows are all in
-`signoff/pending`.
+`signoff run --release` was run once on each configuration of revision
+4a50d4a, on this machine: regal_echo SIGNOFF PASS (15.4 minutes with `-j 8`),
+int_core SIGNOFF PASS (2 minutes) and crossings SIGNOFF PASS (vga_step
+0.440 dB, vga_gain 1.51 dB, residual offset 0.70 mV at 3 sigma and linearity
+4.87%, all at ss_lowrc).  The entries of `signoff/pending` are the project's
+own budgets of the plan, which the sign-off does not judge.
 
-The detection bench at tt gives an output of 286 mV after 32 windows with the
-drawn core, and the threshold is set once to 143 mV, half of that output.  The
-threshold is centred on vcm, the integrator's common mode, because the
-comparator's signal and threshold pairs share one tail.  The datasheet plots
-are in `doc/img`, made by `make plots` (`tools/plots.py`) from the run folders
-of a sign-off: the gain per code at the four corners and the detection
-waveform at tt.
+The detection bench at tt gives an output of 285 mV after 32 windows with the
+drawn core, and the threshold is set once to 143 mV, half of the 286 mV
+measured when it was set.  The threshold is centred on vcm, the integrator's
+common mode, because the comparator's signal and threshold pairs share one
+tail.  The datasheet is `doc/datasheet.rst`, and its plots in `doc/img` are
+made by `make plots` (`tools/plots.py`) from the run folders of a sign-off
+and the model records.
 
 ![VGA gain per code](doc/img/vga_gain.png)
 ![detection at tt](doc/img/detect_tt.png)
@@ -133,21 +138,134 @@ brought the extracted step at ss_cold from 78% to 91% of the schematic's.
 
 ![drawn integrator core](doc/img/int_core.png)
 
+## Real-number model
+
+`model/` holds a SystemVerilog model of the channel for the chip's own
+simulations, one module a block: `vga_model`, `gm_int_model`,
+`az_servo_model` and `comparator_model`, wired in `channel_model` with real
+ports between them.  The blocks step together on a 20 ps tick that runs only
+around an echo or a gate, so 100 detection cycles (864 us) take about 20 s in
+Icarus.  Compile with `iverilog -g2012 -I model model/*.sv` and give the
+parameters as `+model_params=FILE`, one `name value` a line.  Without a file
+the typical values in the modules stand.
+
+The model bench (`benches/model_bench.py`, a command bench of the sign-off)
+takes every parameter from short runs of the corner's own transistors, runs
+the detection bench's first cycle on transistors as the reference, and then
+runs the model for 100 cycles with the sequencer's RTL driving it, echoes in
+every other cycle.  It prints the model's output after 32 windows against the
+reference (model.error_pct), the cycles run, and the hits and false alarms.
+
+| parameter | taken from |
+|---|---|
+| vga.gain_db_0 to 7 | AC at 10 MHz of the bias and both stages with the extracted core as load, at each code (`benches/model/vga.sp`) |
+| vga.f_highpass_hz | the same AC at code 7, where its low-frequency side falls to 0.707 |
+| vga.f_pole1_hz, vga.f_pole2_hz, vga.delay_ns | two real poles and a delay fitted to the code 7 AC from 20 MHz to 2 GHz |
+| vga.v_limit | the soft output limit that gives the model's echo at the VGA output the area of the transistors' echo in a transient of the same deck |
+| gm.k_per_ns | Gm/C, from a 40 mV input held for 1 ns in the middle of the gate, on the extracted core alone (`benches/model/core.sp`) |
+| gm.t_open_ns, gm.t_close_ns | 40 mV inputs that end, or start, 1.5 ns into the gate |
+| gm.v_limit | the ratio of the steps for 250 mV and 40 mV held across the gate |
+| gm.loss_pct | two empty gates at about 42 mV of output |
+| gm.pedestal_mv | an empty gate after the start-up auto-zero |
+| gm.capture | the step that one echo through the VGA leaves on the core, against Gm/C times the VGA output's area inside the window (`vga.sp`) |
+| servo.residual_pct | an empty gate after a start-up auto-zero that trimmed 30 mV of offset at the core input |
+| servo.droop_pct_per_us | the same 7.6 us later |
+| comparator.offset_mv, comparator.kick_held_mv | the comparator bench (`benches/comparator.sp`) |
+| comparator.threshold_mv | the detection harness's threshold |
+
+In the sign-off run of revision 4a50d4a:
+
+| corner | transistors, out32 | model, out32 | error | hits | false alarms | Gm/C | loss a window | capture |
+|---|---|---|---|---|---|---|---|---|
+| tt | 284.8 mV | 288.2 mV | 1.17% | 50 of 50 | 0 of 50 | 0.0386 /ns | 0.149% | 1.038 |
+| ss_cold | 245.3 mV | 249.4 mV | 1.67% | 50 of 50 | 0 of 50 | 0.0334 /ns | 0.142% | 1.013 |
+| ss_hot | 210.9 mV | 216.0 mV | 2.41% | 50 of 50 | 0 of 50 | 0.0303 /ns | 0.159% | 1.021 |
+| ff_hot | 312.2 mV | 315.3 mV | 0.97% | 50 of 50 | 0 of 50 | 0.0450 /ns | 0.169% | 1.063 |
+
+The model reads high at every corner by 1 to 2.4%.  A capture above 1 means
+that the steering passes on a little more charge than Gm/C times the area
+inside the window, because the fold nodes are already charged when the gate
+opens.  The bench takes about 2 CPU-minutes a corner: the transistor cycle
+about 70 s, the VGA deck 30 s, the core deck 12 s, the comparator deck 8 s
+and the model 20 s.
+
+### Model records
+
+`make model-records` (`tools/model_records.py`, `RECORD_CORNERS="tt ss_hot"`,
+`RECORD_SAMPLES=20`) runs the model with the parameters of the last sign-off
+run at a corner.  Each of 20 mismatch draws (seed 11) gets a comparator offset
+and a residual offset from the sign-off's 3-sigma figures at that corner, the
+latter as a pedestal per window, and the sign-off's input noise is drawn once
+a window at the integrator.  Each draw runs 40 cycles, echoes in every other
+one, so a probability below counts 400 cycles.  The run on the parameters of
+revision 4a50d4a took 7.8 minutes with 8 jobs (61 CPU-minutes):
+
+| echo (mV) | detection, tt | false alarms, tt | detection, ss_hot | false alarms, ss_hot |
+|---|---|---|---|---|
+| 3 | 0.235 | 0.000 | 0.100 | 0.000 |
+| 3.25 | 0.328 | 0.000 | 0.100 | 0.000 |
+| 3.5 | 0.383 | 0.000 | 0.100 | 0.000 |
+| 3.75 | 0.458 | 0.000 | 0.100 | 0.000 |
+| 4 | 0.542 | 0.000 | 0.147 | 0.000 |
+| 4.25 | 0.600 | 0.000 | 0.210 | 0.000 |
+| 4.5 | 0.635 | 0.000 | 0.305 | 0.000 |
+| 4.75 | 0.700 | 0.000 | 0.360 | 0.000 |
+| 5 | 0.797 | 0.000 | 0.432 | 0.000 |
+| 6 | 1.000 | 0.000 | 0.688 | 0.000 |
+| 8 | 1.000 | 0.000 | 1.000 | 0.000 |
+
+The threshold sits at an echo of about 4.0 mV at tt and 5.3 mV at ss_hot
+without mismatch.  The transition is wide because the residual offset of a
+draw moves the output after 32 windows by about 30 mV for each 0.25 mV at the
+VGA input, which is one sigma of the measured spread.  No draw gave a false
+alarm, and every draw detected the 8 mV echo at both corners.
+
+The output against the number of windows, from the same command at each
+corner's parameters, falls behind n times the first step by 3.1% (ss_cold) to
+3.5% (ff_hot) after 32 windows, against 3.2% to 4.1% on transistors
+(windows_linearity).  The records are written to `build/records`.
+
+## Sequencer
+
+`rtl/sequencer.sv` runs the cycle from a 333.33 MHz clock.  Its period
+counter is a divide-by-8 prescaler and a 4-bit count whose end is decoded one
+count ahead, the settle count after az is an LFSR, and every output leaves a
+flop, so no path carries more than a 4-bit compare.  Three command benches
+judge it with no analog corner: `seq_bench` (the sequencer driving the model,
+with the monitor of `benches/seq_monitor.sv`), `seq_reset` (unknown outputs
+after reset in Icarus) and `seq_flow` (`benches/seq_flow.sh`, the stock
+OpenROAD flow on sky130hd with `flow/sequencer/config.mk`, repaired and
+timed at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate in the SDC).  The
+flow's SDC launches rst_n from the falling clock edge, so the chip's reset
+synchroniser must release it there.
+
+In the sign-off run of revision 4a50d4a the routed sequencer had no
+violation, 0.193 ns of setup slack and 0.156 ns of hold slack with the 5%
+derate read back from the flow's final SDC.  The flow takes about 150
+CPU-seconds and two minutes of wall time.  seq_bench ran 105,810 checks with
+no failure, on two hit cycles and nine silent ones, and seq_reset found no
+unknown output after reset.  The earlier sequencer, kept as
+`tests/cases/sequencer_reference.sv`, and this one give the same outputs on
+every clock of a 166,742-clock comparison (`tests/test_seq_schedule.py`).
+
 ## Mismatch yield
 
 `make yield` runs detect with 30 samples of another draw (seed 7) at ss_hot
-and ss_cold, on the extracted core.  The run of revision 5d8a3ad gave:
+and ss_cold, on the extracted core.  With the comparator of revision 4a50d4a
+(`signoff sim signoff/regal_echo.toml detect --corner ss_hot` and then
+`--corner ss_cold`, each `--samples 30 --seed 7`, the same runs as `make
+yield`):
 
 | corner | samples | hits | false alarms | out32 | smallest hit margin | smallest quiet margin |
 |---|---|---|---|---|---|---|
-| ss_hot | 30 | 29 | 0 | 169 to 267 mV | 25.9 mV, a miss | 109.8 mV |
-| ss_cold | 30 | 30 | 0 | 201 to 281 mV | 58.1 mV | 109.9 mV |
+| ss_hot | 30 | 30 | 0 | 168 to 266 mV | 25.2 mV (sample 70010) | 109.9 mV |
+| ss_cold | 30 | 30 | 0 | 200 to 280 mV | 57.2 mV (sample 70007) | 110.0 mV |
 
-The miss at ss_hot (sample 70010) reached 169 mV against the 143 mV
-threshold and did not fire, so that sample's comparator needed more than
-26 mV of overdrive.  Six of the 30 ss_hot samples came within 50 mV of the
-threshold.  The run took 26.9 minutes of wall time and 103 CPU-minutes, four
-jobs at a time beside the crossings run.
+Before the threshold caps moved to a copy of the integrator's common-mode
+node, sample 70010 at ss_hot reached 168 mV against the 143 mV threshold and
+did not fire (the `make yield` runs of revisions 5d8a3ad and a26e3cb, 29 of
+30 at ss_hot).  Six of the 30 ss_hot samples come within 50 mV of the
+threshold.  The two corners took about 50 CPU-minutes each.
 
 ## Crossed corners
 
@@ -165,7 +283,7 @@ offset with 30 samples at the two slow crossings.
 | sf_hot | sf | 1.62 V | 85 C | nominal |
 | fs_hot | fs | 1.62 V | 85 C | nominal |
 
-| crossing | detect hit, quiet | out32 | vga_step | vga_gain | bandwidth | linearity | noise | startup | kickback |
+| crossing | detect hit, quiet | out32 | vga_step | vga_gain | bandwidth | linearity | noise | startup | kickback, comparator without dummies |
 |---|---|---|---|---|---|---|---|---|---|
 | ff_cold | 1, 0 | 364 mV | 0.24 dB | 0.64 dB | 370 MHz | 3.25% | 5.83 nV/rtHz | 1.26 us | 2.33 mV (missed) |
 | ff_lowv | 1, 0 | 290 mV | 0.17 dB | 1.31 dB | 336 MHz | 5.63% | 7.48 nV/rtHz | 1.25 us | 2.39 mV (missed) |
@@ -178,7 +296,12 @@ offset with 30 samples at the two slow crossings.
 Every crossing meets the specification's rows but one: the input noise at ff_highrc is 8.37 nV/rtHz against 8.  The phase margins are at least
 59.5 degrees (cmfb), 83.5 (servo) and 94.0 (icm), supply current at most
 3.3 mA and the stored tie charge at most 0.011 mV.  The comparator's own
-kickback row misses at five crossings, as it does at tt and ff_hot.
+kickback row missed at five crossings in that run.  With the eighth-size
+dummies and the threshold caps on a copy of the integrator's common-mode node
+(revision 4a50d4a) the comparator bench at the seven crossings gives 0.08 to
+0.96 mV of kickback (ff_highrc at worst) and decides within 2.27 ns
+(ss_lowrc), so that row now holds there too (`signoff sim
+signoff/sweep/crossings.toml comparator` at each crossing).
 threshold_half is defined at tt only, so its figure at a crossing is the
 fixed threshold against that crossing's output and is not a row there.  The
 lowest output, 217 mV at ff_highrc, still leaves 74 mV above the threshold.
@@ -224,19 +347,28 @@ time on 8 cores, with int_core extracted where the bench uses it.
 | vcmi_loop | 3 s | 10 s | 4 |
 | gmr_loop | 3 s | 10 s | 4 |
 
-detect, offset and windows are over their budgets since the core is extracted:
-its flat netlist has 246 devices and 677 capacitors. The whole CI run is given
-under Results.
+The benches added since were measured on revision a26e3cb or just before it,
+with other runs beside them:
+
+| bench | CPU at tt | budget per run | runs in a sign-off |
+|---|---|---|---|
+| model | 123 s (about 2 minutes at each corner) | 300 s | 4, and 4 for its fault |
+| gain_change | 77 s alone, 88 to 93 s beside another run | 90 s | 2 |
+| detect | 68 s alone | 90 s | 33 |
+| seq_flow | 148 to 178 s, 111 to 133 s of wall time | 600 s | 1 |
+| seq_bench | 2.4 s | 10 s | 1, and 1 for its fault |
+| seq_reset | 3.5 s | 10 s | 1 |
+
+offset and windows are over their budgets since the core is extracted: its
+flat netlist has 246 devices and 677 capacitors.  detect alone now fits its
+budget.  The whole CI run is given under Results.
 
 ## Status
 
-Every block is made of the PDK's devices, the sequencer runs in the loop of
-the detection bench, and the integrator core is drawn, signed off and
-simulated extracted in the channel's benches.  The rows of the specification
-that the channel can measure today are met at the four corners with their
-samples.  The comparator's kickback row, the real-number model, the
-sequencer's own benches and flow, and the plan's budgets that are not met yet
-are listed in `signoff/pending`, each with its reason.
+Every part of the specification is built: the channel on the PDK's devices,
+the drawn and extracted integrator core, the sequencer with its bench, reset
+test and flow, and the real-number model with its bench at every corner.
+What is still open is listed in `signoff/pending` and under Open items below.
 
 ## Getting started
 
@@ -249,13 +381,14 @@ Two commands do everything, from a clone:
 
 `make bench BENCH=vga_gain CORNER=ss_hot` runs one bench at one corner,
 `make signoff` runs the sign-off of every configuration, and `make layout`,
-`make yield`, `make crossings` and `make plots` do what their sections above
-say.
+`make yield`, `make crossings`, `make model-records` and `make plots` do what
+their sections above say.
 
 The project needs ngspice 45 with its XSPICE code models and the Icarus
-cosimulation library, Icarus Verilog 13, Magic and netgen, Python 3 with
-pytest and a Python with the klayout module (`$PYTHON_EXE`), the SKY130 PDK
-under `$PDK_ROOT`, and `signoff`, the project's sign-off tool.  `signoff run`
+cosimulation library, Icarus Verilog 13, Magic and netgen, Yosys, OpenROAD
+and KLayout with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with
+pytest and numpy and a Python with the klayout module (`$PYTHON_EXE`), the
+SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool.  `signoff run`
 simulates every bench at every corner and mismatch sample of a configuration
 and holds each figure to the specification's locked limits.  Only its last
 line SIGNOFF PASS means signed off.  SIGNOFF OPEN means that every miss is on
@@ -300,8 +433,8 @@ covers.
 | crossed corners that once broke a row | `signoff/crossings.toml` |
 | drawn core | `signoff/int_core.toml` with the locked kind, kit and corners in `signoff/int_core.limits.toml` |
 | open items | `signoff/pending`, printed by CI |
-| planted faults | `tests/faults/`: the g0 shunt gate driven in phase (caught by vga_step), the series switches left closed during tie (caught by tie_release_stored), and vcm and vcmfb swapped in the core's wiring (caught by LVS of int_core) |
-| project tests | `tests/`: the sequencer's self-checking bench in Icarus (rng 0, 22, 23, 89, 90, 127, a step from 80 to 10, gain requests in mid-cycle, reset), the detection harness, the settling script of the startup bench, `benches/figures.py` (worst step, gain, margin and loss of vga_gain and windows), `benches/noise_shares.py` (each block's share of the noise) and `benches/loop_break.py` (opens a loop inside a cell for the loop benches) |
+| planted faults | `tests/faults/`: the g0 shunt gate driven in phase (caught by vga_step), the series switches left closed during tie (caught by tie_release_stored), the stage 1 degeneration switch driven from the inverted g2 (caught by model_hits, through the model's parameters), vcm and vcmfb swapped in the core's wiring (caught by LVS of int_core), and the strobe one clock early in the sequencer (caught by sequencer_bench) |
+| project tests | `tests/`: the sequencer's self-checking bench in Icarus (rng 0, 22, 23, 89, 90, 127, a step from 80 to 10, gain requests in mid-cycle, reset), its schedule against the earlier design, the reset test and the flow's report reading, the detection and gain change harnesses, the model bench's fits and the model records' spreads, the settling script of the startup bench, `benches/figures.py` (worst step, gain, margin and loss of vga_gain and windows), `benches/noise_shares.py` (each block's share of the noise) and `benches/loop_break.py` (opens a loop inside a cell for the loop benches) |
 | design review | `doc/design_review.rst` |
 | design failures | `doc/failures.rst` |
 
@@ -312,7 +445,9 @@ The project adds these rows of its own:
 | tie_release_stored | tie_release | at most 0.1 mV at the VGA input | an 8 mV x 1 ns echo that ends 1 ns before the tie opens must not stay on the coupling caps |
 | vga_gain7_mismatch | vga_gain7 | within 0.5 dB at 3 sigma, 30 samples at tt and ss_hot | the gain term of the detection margin budget, as the deviation from the same corner's gain without mismatch |
 | comparator_offset | comparator | within 5 mV at 3 sigma, 30 samples at tt and ss_hot | the comparator term of the margin budget, at the 143 mV threshold |
-| comparator_kickback | comparator | at most 2 mV | the kickback term of the margin budget (open) |
+| comparator_kickback | comparator | at most 2 mV | the kickback term of the margin budget |
+| gain_change_quiet, gain_change_hit, gain_change_held | gain_change, tt and ss_hot | no false alarm in the code 6 cycle in which the request moves to code 7, a hit in the next cycle, and g still through that cycle | a gain change waits for the next auto-zero |
+| model_hits, model_quiet | model | 50 of 50 echo cycles detected, none of 50 quiet cycles | the model's detections over its 100 cycles at each corner's own parameters |
 | gmr_phase_margin, icm_phase_margin, vcmi_phase_margin | gmr_loop, icm_loop, vcmi_loop | at least 50 degrees | the gm-R bias loop, the integration common-mode loop and the vcmi followers |
 | core_linearity | core_windows, int_core configuration | at most 10% | the specification's 32-window linearity on the drawn core alone |
 
@@ -325,10 +460,8 @@ never crosses 0 dB and its bench prints 180 degrees.  The vcmi bench breaks
 the followers at their gates, which only captures the loop through their
 gate-source capacitance.
 
-## Not built yet
+## Open items
 
-The real-number model, the sequencer's bench around the model, its reset test
-as a sign-off bench and its flow script are still to come, with their faults.
-detect prints its margins against the threshold only, not after the sample's
-own comparator offset.  `signoff/pending` lists each of these and every row
-and budget that is not met.
+`signoff/pending` lists what is not met, each with its reason, and CI prints
+it.  All of its entries are budgets of the plan, not rows of the
+specification.
