@@ -85,6 +85,11 @@ int_core SIGNOFF PASS (2 minutes) and crossings SIGNOFF PASS (vga_step
 4.87%, all at ss_lowrc).  The entries of `signoff/pending` are the project's
 own budgets of the plan, which the sign-off does not judge.
 
+CI (`.ci/run` from a clean clone of revision e0383eb with an empty HOME, on
+8 cores) took 19.3 minutes of wall time and 116 CPU-minutes: the builds, the
+three sign-offs (crossings, int_core and regal_echo, each SIGNOFF PASS, with
+regal_echo's four faults caught in 231 s) and 89 passed tests.
+
 The detection bench at tt gives an output of 285 mV after 32 windows with the
 drawn core, and the threshold is set once to 143 mV, half of the 286 mV
 measured when it was set.  The threshold is centred on vcm, the integrator's
