@@ -6,6 +6,7 @@ usage: model_bench.py   (as a signoff command bench, from the project's root)
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -46,6 +47,25 @@ def inline(path, subckts, seen=None):
     return "\n".join(out)
 
 
+def local_images(deck, workdir):
+    """Copies each cosimulation image into the run folder and points the deck at the copy.
+
+    The Icarus cosimulation finds no ports in an image whose path holds a dot
+    (such as a mktemp folder), so the copy gets a plain name, as the sign-off's
+    own decks do.
+    """
+    def copy(match):
+        source = Path(match[1].replace("$ROOT", str(ROOT)))
+        if not source.is_file():
+            raise BenchError(f"no cosimulation image {source}")
+        target = workdir / f"cosim{copy.count}"
+        copy.count += 1
+        shutil.copyfile(source, target)
+        return f'sim_args=["./{target.name}"]'
+    copy.count = 0
+    return re.sub(r'sim_args=\["([^"]+)"\]', copy, deck)
+
+
 def listed_cells(netlist):
     return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I)}
 
@@ -57,7 +77,8 @@ def run_deck(name, body, workdir, header, netlist):
     deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{rest}\n".replace("$ROOT", str(ROOT)))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
     (workdir / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Timestep too small", result.stdout + result.stderr, re.M | re.I):
+    failed = r"^Error|simulation\(s\) aborted|Timestep too small|mismatched XSPICE/co-simulator"
+    if result.returncode != 0 or re.search(failed, result.stdout + result.stderr, re.M | re.I):
         raise BenchError(f"{name}: ngspice failed, see {name}.log")
     return figures(result.stdout)
 
@@ -248,6 +269,7 @@ def main():
     # transistor reference, the detection bench's first cycle
     detect = inline(ROOT / "benches/detect.sp", cells)
     detect = re.sub(r"(?ms)^\.control.*?^\.endc", REFERENCE_CONTROL, detect)
+    detect = local_images(detect, workdir)
     reference, = need(run_deck("cycle", detect, workdir, header, netlist), "reference_mv")
 
     # the model's 100 cycles

@@ -111,3 +111,21 @@ def test_failing_deck_stops_the_bench(tmp_path):
     with pytest.raises(BenchError):
         model_bench.run_deck("broken", "broken deck\nR1 a 0 {undefined_parameter}\n.op\n.end",
                              tmp_path, header, header)
+
+
+def test_cosimulation_image_is_copied_to_a_plain_name(tmp_path):
+    image = tmp_path / "with.dot" / "detect_top.vvp"
+    image.parent.mkdir()
+    image.write_text("image")
+    work = tmp_path / "run"
+    work.mkdir()
+    deck = f'.model sequencer d_cosim simulation="ivlng" sim_args=["{image}"] delay=10p'
+    text = model_bench.local_images(deck, work)
+    assert 'sim_args=["./cosim0"]' in text
+    assert (work / "cosim0").read_text() == "image"
+
+
+def test_missing_cosimulation_image_fails(tmp_path):
+    deck = f'.model sequencer d_cosim sim_args=["{tmp_path / "none.vvp"}"]'
+    with pytest.raises(BenchError):
+        model_bench.local_images(deck, tmp_path)
