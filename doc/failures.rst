@@ -446,3 +446,11 @@ Signal pair below the threshold pair at the decision
    3 sigma with the draws of the earlier run kept (comparator, tt and
    ss_hot).  With the bench's new devices placed ahead of the comparator, the
    draw changed and read 5.17 mV, so this row stays close to its limit.
+
+Model bench blind in a folder with a dot
+   On a clone under a mktemp folder (a name with a dot) the model bench's
+   transistor cycle ran with a sequencer of no ports, so the integrator never
+   saw a gate and the reference measure failed.  The Icarus cosimulation finds
+   no ports in an image whose path holds a dot.  The bench now copies the image
+   into its run folder under a plain name, as the sign-off does for its own
+   decks, and treats the port-count warning as a failed run.
