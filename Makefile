@@ -7,16 +7,20 @@ PYTHON_EXE ?= python3
 CORNER  ?= tt
 BENCH   ?= detect
 
-VVP     := $(BUILD)/detect_top.vvp $(BUILD)/gain_change_top.vvp
+VVP     := $(BUILD)/detect_top.vvp $(BUILD)/gain_change_top.vvp \
+           $(BUILD)/powerup_top.vvp
 RTL     := rtl/detect_top.sv rtl/sequencer.sv
 
-.PHONY: all detect bench test signoff plots clean yield crossings layout layout-plot model-records
+.PHONY: all detect bench test signoff plots clean yield crossings layout layout-plot model-records blanking-off
 
 all: $(VVP) layout
 
 # gain request from code 6 to 7 after the 16th gate of a quiet first cycle,
 # echoes in the second
 $(BUILD)/gain_change_top.vvp: WRAPPER_PARAMS := -Pdetect_top.GAIN=6 -Pdetect_top.NEXT_GAIN=7 -Pdetect_top.GAIN_STEP_GATE=16 -Pdetect_top.ECHO_FIRST_GATE=32
+
+# reset held through the 10 us supply ramp, a quiet first cycle, echoes in the second
+$(BUILD)/powerup_top.vvp: WRAPPER_PARAMS := -Pdetect_top.RESET_LENGTH=10500000 -Pdetect_top.ECHO_FIRST_GATE=32
 
 $(VVP): $(RTL)
 	@mkdir -p $(BUILD)
@@ -48,6 +52,12 @@ yield: $(VVP) layout
 clean:
 	rm -rf $(BUILD)
 
+# the blanking bench with the plate switch held open, for the record of what
+# the leakage does without blanking
+blanking-off: $(VVP) layout
+	signoff sim $(CONFIG) blanking --corner tt,ss_hot --samples 0 --at blank_on=0 \
+		-j 2 --out $(BUILD)/blanking-off | tee $(BUILD)/blanking-off.log
+
 # records on the real-number model: detection against echo amplitude with the
 # sign-off's spreads, and the output against the number of windows, from the
 # parameters and values.csv of the last sign-off run
@@ -68,7 +78,7 @@ plots:
 # 30 samples at the two slow crossings; tables in build/crossings/*/spec/table.md
 CROSSINGS        := ff_cold ff_lowv ss_lowrc ff_highrc ss_highv sf_hot fs_hot
 CROSSING_BENCHES := detect vga_gain vga_bw windows noise supply cmfb_loop \
-                    servo_loop gmr_loop icm_loop vcmi_loop startup comparator \
+                    servo_loop gmr_loop icm_loop vcmi_out startup comparator \
                     tie_release
 JOBS             ?= 8
 

@@ -6,15 +6,15 @@ Vdd vdd 0 {vdd}
 Iref vdd ibias 20u
 
 Xbias vdd 0 ibias vcm vcmi ib1 ib2 ibgm ibcmfb ibservo bias
-Xs1 vdd 0 inp inn tie g2 g0 v1p v1n vcmi ib1 vga_stage1
+Xs1 vdd 0 inp inn tie 0 0 g2 g0 v1p v1n vcmi ib1 vga_stage1
 Xs2 vdd 0 v1p v1n g1 v2p v2n ib2 vga_stage2
 Xgm vdd 0 v2p v2n gate dump az intp intn hp hn dp dn corrp corrn vfbl vcm ibgm gm_int
 Xcmfb vdd 0 dp dn vcm vfbd ibcmfb cmfb
-Xservo vdd 0 hp hn corrp corrn az vcm ibservo az_servo
+Xservo vdd 0 hp hn corrp corrn az 0 0 vcm ibservo az_servo
 
 * loop break: series probe and current injection on the gm_int side
-Vpr vfbl vfbd dc 0 ac 1
-Ipr 0 vfbl dc 0 ac 0
+vbrk vfbl vfbd dc 0 ac 1
+ibrk 0 vfbl dc 0 ac 0
 
 * The hold nodes float outside az. The bleeds only set their DC level.
 Rbhp hp vcm 1g
@@ -44,25 +44,5 @@ Vtie tie 0 0
 Vgate gate 0 0
 Vdump dump 0 {vdd}
 Vaz az 0 0
-
-.control
-set num_threads=1
-ac dec 40 1k 10g
-let tv = -v(vfbd)/v(vfbl)
-alter @vpr[acmag]=0
-alter @ipr[acmag]=1
-ac dec 40 1k 10g
-let idl = -i(vpr)
-let ti = -idl/(1 + idl)
-let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-let tdb = db(t)
-let tph = 180*cph(t)/pi
-meas ac dc_gain_db find tdb at=1k
-meas ac dc_phase find tph at=1k
-meas ac fu_hz when tdb=0 fall=1
-meas ac phase_at_fu find tph at=fu_hz
-let pm_deg = 180 + phase_at_fu
-echo pm_deg = $&pm_deg
-.endc
 
 .end

@@ -1,17 +1,24 @@
 detect: channel and sequencer at top gain, a hit cycle of 32 echoes then a quiet cycle
 
+.param t_release=10n
 .include detect_harness.inc
 
 * sequencer image at top gain
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/detect_top.vvp"] delay=10p
+
+* supply and bias
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 20u
+
+.include detect_channel.inc
 
 .control
 set num_threads=1
 * XSPICE drops trtol to 1 unless told otherwise, which more than doubles the
 * run time
 set xtrtol=7
-save v(det) v(strobe) v(vdd) v(vthp) v(vthn) v(xchan.intp) v(xchan.intn)
-tran 10n 18.5u
+save v(det) v(strobe) v(gate) v(vdd) v(vthp) v(vthn) v(xchan.intp) v(xchan.intn)
+tran 10n 19.6u
 
 meas tran vdd_level find v(vdd) at=10n
 let half = vdd_level/2
@@ -27,7 +34,7 @@ meas tran out_quiet find out_diff when v(strobe)=half rise=2
 meas tran det_hit find v(det) when v(strobe)=half fall=1
 meas tran det_quiet find v(det) when v(strobe)=half fall=2
 
-meas tran det_before find v(det) at=9u
+meas tran det_before find v(det) when v(strobe)=half rise=1
 let hit = (det_hit gt half) * (det_before lt half)
 let false_alarm = det_quiet gt half
 let out32_mv = 1000*out_hit
@@ -41,7 +48,7 @@ print hit false_alarm out32_mv hit_margin_mv quiet_margin_mv vth_ratio cm32_mv
 * waveform for the datasheet
 set wr_singlescale
 set wr_vecnames
-wrdata detect_wave.txt out_diff v(det)
+wrdata detect_wave.txt out_diff v(det) v(gate)
 .endc
 
 .end

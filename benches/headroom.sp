@@ -10,7 +10,7 @@ Xbias vdd 0 ibias vcm vcmi ib1 ib2 ibgm ibcmfb ibservo bias
 
 xgm vdd 0 inp inn gate dump az intp intn hp hn dp dn corrp corrn vcmfb vcm ibgm gm_int
 xcmfb vdd 0 dp dn vcm vcmfb ibcmfb cmfb
-xservo vdd 0 hp hn corrp corrn az vcm ibservo az_servo
+xservo vdd 0 hp hn corrp corrn az 0 0 vcm ibservo az_servo
 Cldp intp 0 25f
 Cldn intn 0 25f
 

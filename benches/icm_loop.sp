@@ -1,4 +1,4 @@
-icm_loop: integration common-mode loop gain by double injection at the sense input, between gates
+icm_loop: integration common-mode loop gain by double injection at icm, between gates
 
 .include ../spice/int_core.spice
 .include ../spice/bias.spice
@@ -11,12 +11,12 @@ Vdd vdd 0 {vdd}
 Iref vdd ibias 20u
 
 Xbias vdd 0 ibias vcm vcmi ib1 ib2 ibgm ibcmfb ibservo bias
-Xs1 vdd 0 inp inn tie g2 g0 o1p o1n vcmi ib1 vga_stage1
+Xs1 vdd 0 inp inn tie 0 0 g2 g0 o1p o1n vcmi ib1 vga_stage1
 Xs2 vdd 0 o1p o1n g1 o2p o2n ib2 vga_stage2
 
 * integrator core between gates, where the loop spends all but 3 ns of a
 * period and the integration nodes float on their caps
-Xcore vdd 0 o2p o2n gate dump az intp intn vcm ibgm ibcmfb ibservo int_core
+Xcore vdd 0 o2p o2n gate dump az 0 intp intn vcm ibgm ibcmfb ibservo int_core
 Vgate gate 0 0
 Vdump dump 0 0
 Vaz az 0 0
@@ -61,34 +61,5 @@ Cw9 ib2 0 20f
 Cw10 vcm 0 20f
 Cw11 intp 0 15f
 Cw12 intn 0 15f
-
-.control
-set num_threads=1
-ac dec 40 1k 10g
-let tv = -v(xcore.xgm.csn)/v(xcore.xgm.csn_brk)
-alter @v.xcore.xgm.vbrk[acmag]=0
-alter @i.xcore.xgm.ibrk[acmag]=1
-ac dec 40 1k 10g
-let idl = -i(v.xcore.xgm.vbrk)
-let ti = -idl/(1 + idl)
-let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-let tdb = db(t)
-let tph = 180*cph(t)/pi
-meas ac dc_gain_db find tdb at=1k
-meas ac dc_phase find tph at=1k
-meas ac peak_gain_db max tdb
-
-* A loop that never reaches 0 dB has its phase margin counted as 180 degrees.
-let pm_deg = 180
-if peak_gain_db > 0
-  meas ac fu_hz when tdb=0 fall=1
-  meas ac phase_at_fu find tph at=fu_hz
-  let pm_deg = 180 + phase_at_fu
-else
-  let gain_margin_db = -peak_gain_db
-  echo gain_margin_db = $&gain_margin_db
-end
-echo pm_deg = $&pm_deg
-.endc
 
 .end

@@ -298,7 +298,7 @@ REFERENCE_CONTROL = """.control
 set num_threads=1
 set xtrtol=7
 save v(strobe) v(vdd) v(xchan.intp) v(xchan.intn)
-tran 10n 9.62u
+tran 10n 10.70u
 meas tran vdd_level find v(vdd) at=10n
 let half = vdd_level/2
 let out_diff = v(xchan.intp) - v(xchan.intn)

@@ -6,11 +6,11 @@ Vdd vdd 0 {vdd}
 Iref vdd ibias 20u
 
 Xbias vdd 0 ibias vcm vcmi ib1 ib2 ibgm ibcmfb ibservo bias
-Xs1 vdd 0 inp inn tie g2 g0 o1p o1n vcmi ib1 vga_stage1
+Xs1 vdd 0 inp inn tie 0 0 g2 g0 o1p o1n vcmi ib1 vga_stage1
 Xs2 vdd 0 o1p o1n g1 o2p o2n ib2 vga_stage2
 
 * integrator core with the gate open
-Xcore vdd 0 o2p o2n gate dump az intp intn vcm ibgm ibcmfb ibservo int_core
+Xcore vdd 0 o2p o2n gate dump az 0 intp intn vcm ibgm ibcmfb ibservo int_core
 Vgate gate 0 {vdd}
 Vdump dump 0 0
 Vaz az 0 0
@@ -31,10 +31,10 @@ Lhp xcore.hp vref 1k
 Lhn xcore.hn vref 1k
 Ldp xcore.dp vref 1k
 Ldn xcore.dn vref 1k
-* The sense node is xgm.csn in the schematic and xgm_csn in the extracted
-* core, so both names are choked; the one a netlist lacks is left dangling.
+* One choke on the sense node, named as in the schematic. The sign-off renames
+* it to xcore.xgm_csn for the extracted core, so a second choke under that name
+* would sit in parallel with this one and leave the matrix singular.
 Lcs xcore.xgm.csn vref 1k
-Lcsx xcore.xgm_csn vref 1k
 
 * mixer output, driven on one side for .noise
 Vsp srcp 0 dc 0.9 ac 1
@@ -64,6 +64,20 @@ Cw12 intn 0 15f
 
 .control
 set num_threads=1
+
+* cap-held nodes, checked against the schematic core after the run
+op
+let level_intp = v(intp)
+let level_intn = v(intn)
+let level_hp = v(xcore.hp)
+let level_hn = v(xcore.hn)
+let level_dp = v(xcore.dp)
+let level_dn = v(xcore.dn)
+let level_corrp = v(xcore.corrp)
+let level_corrn = v(xcore.corrn)
+let level_csn = v(xcore.xgm.csn)
+print level_intp level_intn level_hp level_hn level_dp level_dn level_corrp level_corrn level_csn
+
 noise v(intp,intn) vsp lin 1 10meg 10meg 1
 setplot noise1
 let en_nv = 1e9*inoise_spectrum

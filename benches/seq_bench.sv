@@ -8,7 +8,7 @@ module seq_bench;
   logic       rst_n = 1'b1;
   logic [6:0] rng = 7'd30;
   logic [2:0] gain = 3'd7;
-  logic       gate, dump, az, strobe, tx;
+  logic       gate, dump, az, full_tail, blank, strobe, tx;
   logic [2:0] g;
   real        vin = 0.0;
   real        vout;
@@ -74,7 +74,7 @@ module seq_bench;
     int waited;
     target = monitor.strobes + count;
     waited = 0;
-    while (monitor.strobes < target && waited < count * 3500) begin
+    while (monitor.strobes < target && waited < count * 3500 + 800) begin
       @(posedge clk);
       waited++;
       // echo is switched only between cycles, while the gate is closed
@@ -97,6 +97,20 @@ module seq_bench;
     repeat (1500) @(posedge clk);
   endtask
 
+  // Inputs changed in a given clock of az, counted from 1 at az entry
+  // The monitor expects the values present in the first clock of az, so a
+  // change from the second clock on must wait for the next az, and one in
+  // the clock after az as well.
+  task automatic set_inputs_in_az(input int az_clock, input logic [6:0] new_range,
+                                  input logic [2:0] new_gain);
+    @(posedge az);
+    repeat (az_clock - 1) @(posedge clk);
+    #100;
+    monitor.check((az === 1'b1) == (az_clock <= 64), "inputs not changed in the intended clock of az");
+    rng = new_range;
+    gain = new_gain;
+  endtask
+
   initial begin
     #100 rst_n = 1'b0;
     repeat (5) @(posedge clk);
@@ -111,11 +125,30 @@ module seq_bench;
     set_inputs(7'd89, 3'd3);
     cycles(2, 1'b0);
 
-    // Clamped range, range 0, and down from 23 to 22, where the first gate
-    // waits one period
+    // Changes inside az: in its first clock, taken at once, then in its
+    // middle, its last clock and the clock after, each taken at the next az
+    set_inputs_in_az(1, 7'd60, 3'd7);
+    cycles(1, 1'b0);
+    set_inputs_in_az(33, 7'd25, 3'd4);
+    cycles(2, 1'b0);
+    set_inputs_in_az(64, 7'd70, 3'd6);
+    cycles(2, 1'b0);
+    set_inputs_in_az(65, 7'd40, 3'd2);
+    cycles(2, 1'b0);
+
+    // Ranges at and beyond both ends of the clamp, and down from 23 to 22,
+    // where the first gate waits one period
     set_inputs(7'd127, 3'd7);
     cycles(2, 1'b0);
+    set_inputs(7'd90, 3'd1);
+    cycles(1, 1'b0);
     set_inputs(7'd0, 3'd5);
+    cycles(2, 1'b0);
+    set_inputs(7'd1, 3'd6);
+    cycles(1, 1'b0);
+    set_inputs(7'd2, 3'd7);
+    cycles(1, 1'b0);
+    set_inputs(7'd3, 3'd0);
     cycles(1, 1'b0);
     set_inputs(7'd23, 3'd7);
     cycles(1, 1'b0);
@@ -132,8 +165,10 @@ module seq_bench;
     cycles(1, 1'b1);
     cycles(1, 1'b0);
 
+    monitor.check(monitor.startups == 2, "not every start-up was checked");
     monitor.check(hits == 2, "not every hit cycle was judged");
-    monitor.check(silences == 9, "not every silent cycle was judged");
+    monitor.check(silences == 21, "not every silent cycle was judged");
+    $display("startups = %0d", monitor.startups);
     $display("hits = %0d", hits);
     $display("silences = %0d", silences);
     $display("checks = %0d", monitor.checks);

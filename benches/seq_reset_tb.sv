@@ -8,7 +8,7 @@ module seq_reset_tb;
   logic       rst_n = 1'b0;
   logic [6:0] rng = 7'd0;
   logic [2:0] gain = 3'd0;
-  logic       gate, dump, az, strobe, tx;
+  logic       gate, dump, az, full_tail, blank, strobe, tx;
   logic [2:0] g;
 
   sequencer dut (.*);
@@ -25,11 +25,11 @@ module seq_reset_tb;
 
   task automatic sample(input string when);
     samples++;
-    if ((^{gate, dump, az, strobe, tx, g}) === 1'bx) begin
+    if ((^{gate, dump, az, full_tail, blank, strobe, tx, g}) === 1'bx) begin
       unknown_outputs++;
       if (unknown_outputs <= 10)
-        $display("unknown output %s at %0t ps: gate %b dump %b az %b strobe %b tx %b g %b",
-                 when, $time, gate, dump, az, strobe, tx, g);
+        $display("unknown output %s at %0t ps: gate %b dump %b az %b full_tail %b blank %b strobe %b tx %b g %b",
+                 when, $time, gate, dump, az, full_tail, blank, strobe, tx, g);
     end
   endtask
 
@@ -50,7 +50,7 @@ module seq_reset_tb;
   // a point that moves through the schedule, at a phase that moves through
   // the clock, for a time from a glitch to several clocks. Runs reset after
   // start-up first complete one cycle, with the inputs moved during it.
-  int ranges[] = '{0, 1, 21, 22, 23, 45, 88, 89, 90, 127};
+  int ranges[] = '{0, 1, 2, 3, 21, 22, 23, 45, 88, 89, 90, 127};
   int phases[] = '{0, 100, 1500, 2900};
   int lengths[] = '{0, 1, 4};
   int runs = 0;
@@ -72,15 +72,21 @@ module seq_reset_tb;
     rst_n = 1'b1;
   endtask
 
+  // Points 0 to 3 lie in the start-up, counted from the release of rst_n
+  localparam int STARTUP_POINTS = 4;
+  localparam int POINTS = 10;
+
   task automatic move_to(input int point);
     case (point)
-      0: wait_clocks(5);                               // start-up az
-      1: wait_clocks(358);                             // end of start-up az
-      2: begin @(posedge gate); wait_clocks(1); end    // just after the first gate
-      3: begin @(posedge strobe); wait_clocks(0); end  // strobe
-      4: begin @(posedge az); wait_clocks(1); end      // first clock of az
-      5: begin @(negedge az); wait_clocks(0); end      // first clock of the settle
-      6: begin @(posedge gate); wait_clocks(1500); end // mid-cycle
+      0: wait_clocks(5);                               // dump alone
+      1: wait_clocks(360);                             // start-up az entry
+      2: wait_clocks(630);                             // end of the full tail
+      3: wait_clocks(720);                             // end of start-up az
+      4: begin @(posedge gate); wait_clocks(1); end    // just after the first gate
+      5: begin @(posedge strobe); wait_clocks(0); end  // strobe
+      6: begin @(posedge az); wait_clocks(1); end      // first clock of az
+      7: begin @(negedge az); wait_clocks(0); end      // first clock of the settle
+      8: begin @(posedge gate); wait_clocks(1500); end // mid-cycle
       default: begin @(negedge az); wait_clocks(63); end
     endcase
   endtask
@@ -93,14 +99,14 @@ module seq_reset_tb;
       for (int code = 0; code < 8; code++) begin
         rng = 7'(ranges[range_index]);
         gain = 3'(code);
-        if (runs % 8 >= 2) begin
+        if (runs % POINTS >= STARTUP_POINTS) begin
           @(posedge strobe);
           @(negedge az);
           rng = 7'(ranges[(range_index + 3) % ranges.size()]);
           gain = ~3'(code);
         end
 
-        move_to(runs % 8);
+        move_to(runs % POINTS);
         reset_at(phases[runs % phases.size()], lengths[runs % lengths.size()]);
         runs++;
       end

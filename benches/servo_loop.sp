@@ -1,4 +1,4 @@
-servo_loop: auto-zero servo loop gains by double injection at corrp and corrn, az phase
+servo_loop: auto-zero servo loop gains by double injection at corrp and corrn, az phase, on both hold-loop tails
 
 .param vsrc=0.9
 
@@ -6,11 +6,11 @@ Vdd vdd 0 {vdd}
 Iref vdd ibias 20u
 
 Xbias vdd 0 ibias vcm vcmi ib1 ib2 ibgm ibcmfb ibservo bias
-Xs1 vdd 0 inp inn az g2 g0 v1p v1n vcmi ib1 vga_stage1
+Xs1 vdd 0 inp inn az dump 0 g2 g0 v1p v1n vcmi ib1 vga_stage1
 Xs2 vdd 0 v1p v1n g1 v2p v2n ib2 vga_stage2
 Xgm vdd 0 v2p v2n gate dump az intp intn hp hn dp dn cpl cnl vcmfb vcm ibgm gm_int
 Xcmfb vdd 0 dp dn vcm vcmfb ibcmfb cmfb
-Xservo vdd 0 hp hn cpd cnd az vcm ibservo az_servo
+Xservo vdd 0 hp hn cpd cnd az 0 full_tail vcm ibservo az_servo
 
 * loop break at both correction outputs, probes on the gm_int side
 Vpp cpl cpd dc 0 ac 1
@@ -52,6 +52,7 @@ Vg2 g2 0 {vdd}
 Vgate gate 0 0
 Vdump dump 0 {vdd}
 Vaz az 0 0
+Vfull full_tail 0 0
 
 .control
 set num_threads=1
@@ -65,7 +66,13 @@ alter vbdp dc = dpop
 alter vbdn dc = dnop
 alter vaz dc = vddop
 
-* differential loop
+* differential loop, small tail
+alter @vpp[acmag]=1
+alter @vpn[acmag]=1
+alter @vpn[acphase]=180
+alter @ipp[acmag]=0
+alter @ipn[acmag]=0
+alter @ipn[acphase]=0
 ac dec 40 1k 10g
 let tv = -(v(cpd) - v(cnd))/(v(cpl) - v(cnl))
 alter @vpp[acmag]=0
@@ -79,13 +86,13 @@ let ti = -idl/(1 + idl)
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tdb = db(t)
 let tph = 180*cph(t)/pi
-meas ac dm_dc_gain_db find tdb at=1k
-meas ac dm_fu_hz when tdb=0 fall=1
-meas ac dm_phase find tph at=dm_fu_hz
-let pm_dm = 180 + dm_phase
-echo pm_dm_deg = $&pm_dm
+meas ac dm_small_dc_gain_db find tdb at=1k
+meas ac dm_small_fu_hz when tdb=0 fall=1
+meas ac dm_small_phase find tph at=dm_small_fu_hz
+let pm_dm_small = 180 + dm_small_phase
+echo pm_dm_small_deg = $&pm_dm_small
 
-* common-mode loop
+* common-mode loop, small tail
 alter @vpp[acmag]=1
 alter @vpn[acmag]=1
 alter @vpn[acphase]=0
@@ -104,17 +111,78 @@ let tic = -idlc/(1 + idlc)
 let tc = (ac3.tvc*tic - 1)/(ac3.tvc + tic + 2)
 let tcdb = db(tc)
 let tcph = 180*cph(tc)/pi
-meas ac cm_dc_gain_db find tcdb at=1k
-meas ac cm_fu_hz when tcdb=0 fall=1
-meas ac cm_phase find tcph at=cm_fu_hz
-let pm_cm = 180 + cm_phase
+meas ac cm_small_dc_gain_db find tcdb at=1k
+meas ac cm_small_fu_hz when tcdb=0 fall=1
+meas ac cm_small_phase find tcph at=cm_small_fu_hz
+let pm_cm_small = 180 + cm_small_phase
+echo pm_cm_small_deg = $&pm_cm_small
 
-let pm_dm = ac2.pm_dm
-let pm_deg = pm_dm
-if pm_cm < pm_dm
-  let pm_deg = pm_cm
+* the same on the full tail of the start-up auto-zero
+setplot op1
+alter vfull dc = vddop
+
+* differential loop, full tail
+alter @vpp[acmag]=1
+alter @vpn[acmag]=1
+alter @vpn[acphase]=180
+alter @ipp[acmag]=0
+alter @ipn[acmag]=0
+alter @ipn[acphase]=0
+ac dec 40 1k 10g
+let tv = -(v(cpd) - v(cnd))/(v(cpl) - v(cnl))
+alter @vpp[acmag]=0
+alter @vpn[acmag]=0
+alter @ipp[acmag]=1
+alter @ipn[acmag]=1
+alter @ipn[acphase]=180
+ac dec 40 1k 10g
+let idl = (-i(vpp) + i(vpn))/2
+let ti = -idl/(1 + idl)
+let t = (ac5.tv*ti - 1)/(ac5.tv + ti + 2)
+let tdb = db(t)
+let tph = 180*cph(t)/pi
+meas ac dm_full_dc_gain_db find tdb at=1k
+meas ac dm_full_fu_hz when tdb=0 fall=1
+meas ac dm_full_phase find tph at=dm_full_fu_hz
+let pm_dm_full = 180 + dm_full_phase
+echo pm_dm_full_deg = $&pm_dm_full
+
+* common-mode loop, full tail
+alter @vpp[acmag]=1
+alter @vpn[acmag]=1
+alter @vpn[acphase]=0
+alter @ipp[acmag]=0
+alter @ipn[acmag]=0
+alter @ipn[acphase]=0
+ac dec 40 1k 10g
+let tvc = -(v(cpd) + v(cnd))/(v(cpl) + v(cnl))
+alter @vpp[acmag]=0
+alter @vpn[acmag]=0
+alter @ipp[acmag]=1
+alter @ipn[acmag]=1
+ac dec 40 1k 10g
+let idlc = (-i(vpp) - i(vpn))/2
+let tic = -idlc/(1 + idlc)
+let tc = (ac7.tvc*tic - 1)/(ac7.tvc + tic + 2)
+let tcdb = db(tc)
+let tcph = 180*cph(tc)/pi
+meas ac cm_full_dc_gain_db find tcdb at=1k
+meas ac cm_full_fu_hz when tcdb=0 fall=1
+meas ac cm_full_phase find tcph at=cm_full_fu_hz
+let pm_cm_full = 180 + cm_full_phase
+echo pm_cm_full_deg = $&pm_cm_full
+
+* worst of the four
+let pm_deg = ac2.pm_dm_small
+if ac4.pm_cm_small < pm_deg
+  let pm_deg = ac4.pm_cm_small
 end
-echo pm_cm_deg = $&pm_cm
+if ac6.pm_dm_full < pm_deg
+  let pm_deg = ac6.pm_dm_full
+end
+if pm_cm_full < pm_deg
+  let pm_deg = pm_cm_full
+end
 echo pm_deg = $&pm_deg
 .endc
 

@@ -3,6 +3,7 @@ regal-echo supply current while integrating
 
 .param vdd=1.8
 .param tedge=100p
+.param vth=0.143
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -17,8 +18,10 @@ rsn src inn 100
 vg0 g0 0 {vdd}
 vg1 g1 0 {vdd}
 vg2 g2 0 {vdd}
-vthp vthp 0 {0.5*vdd + 0.1}
-vthn vthn 0 {0.5*vdd - 0.1}
+vthp vthp_s 0 {0.485*vdd + vth/2}
+vthn vthn_s 0 {0.485*vdd - vth/2}
+rthp vthp_s vthp 100
+rthn vthn_s vthn 100
 
 * controls: auto-zero, then two periods with a gate each
 vaz az 0 pwl(0 {vdd} 300n {vdd} {300n+tedge} 0)
@@ -27,7 +30,7 @@ vgate gate 0 pwl(0 0 400n 0 {400n+tedge} {vdd} 403n {vdd} {403n+tedge} 0
 + 670n 0 {670n+tedge} {vdd} 673n {vdd} {673n+tedge} 0)
 vstrobe strobe 0 0
 
-xdut vdd 0 inp inn ibias g0 g1 g2 vthp vthn gate dump az strobe det channel
+xdut vdd 0 inp inn ibias g0 g1 g2 vthp vthn gate dump az 0 0 strobe det channel
 
 .control
 set num_threads=1

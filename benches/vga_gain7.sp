@@ -6,7 +6,7 @@ Vdd vdd 0 {vdd}
 Iref vdd ibias 20u
 
 Xbias vdd 0 ibias vcm vcmi ib1b ib2b ibgm ibcmfb ibservo bias
-Xs1 vdd 0 inp inn tie g2 g0 o1p o1n vcmi ib1 vga_stage1
+Xs1 vdd 0 inp inn tie 0 0 g2 g0 o1p o1n vcmi ib1 vga_stage1
 Xs2 vdd 0 o1p o1n g1 o2p o2n ib2 vga_stage2
 
 * tail references, read through zero-volt sources
@@ -14,7 +14,7 @@ Vib1 ib1b ib1 0
 Vib2 ib2b ib2 0
 
 * integrator core as the stage 2 load, held in dump
-Xcore vdd 0 o2p o2n gate dump az intp intn vcm ibgm ibcmfb ibservo int_core
+Xcore vdd 0 o2p o2n gate dump az 0 intp intn vcm ibgm ibcmfb ibservo int_core
 Vgate gate 0 0
 Vdump dump 0 {vdd}
 Vaz az 0 0

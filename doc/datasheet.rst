@@ -62,25 +62,35 @@ ibias      in         20 uA reference current into the bias block
 g0 g1 g2   in         gain code k = 4 g2 + 2 g1 + g0, gain 6 + 24k/7 dB
 vthp vthn  in         detection threshold, differential, around vcm
 gate       in         integration window, 3 ns
-dump       in         integrator reset
+dump       in         integrator reset; high with az low (dump alone) it also
+                      holds the hold nodes at vcm and the coupling caps' inner
+                      plates at vcmi
 az         in         auto-zero, also ties the VGA input
+full_tail  in         full hold-loop tail, high only in the first three periods
+                      of the start-up auto-zero
+blank      in         transmit blanking, shorts the coupling caps' inner plates
+                      through about 100 ohm
 strobe     in         comparator clock
 det        out        detection bit, valid from the fall of strobe to the next strobe
 =========  =========  ==========================================================
 
-The sequencer (``rtl/sequencer.sv``) drives gate, dump, az, strobe and g.
+The sequencer (``rtl/sequencer.sv``) drives gate, dump, az, full_tail,
+blank, strobe and g.
 
 =========  =========  ==========================================================
 port       direction  function
 =========  =========  ==========================================================
 clk        in         333.33 MHz, one period of the radar is 90 clocks
-rst_n      in         asynchronous reset, active low
-rng[6:0]   in         gate position in clocks after tx, clamped to 0..89
+rst_n      in         reset, active low, asserted asynchronously and released
+                      through a two-flop synchroniser
+rng[6:0]   in         gate position in clocks after tx, clamped to 3..89
 gain[2:0]  in         gain request, taken at the start of az only
 tx         out        transmit pulse, one clock at count 0 of every period
+blank      out        three clocks from tx, every period after the release
 gate       out        one clock at count rng of periods 0 to 31 of a cycle
 strobe     out        one clock, 2 clocks after the 32nd gate
 dump, az   out        64 clocks from 4 clocks after the 32nd gate
+full_tail  out        first three periods of the start-up auto-zero
 g[2:0]     out        registered gain code for the channel
 =========  =========  ==========================================================
 
@@ -108,17 +118,24 @@ Sequence
 --------
 
 One radar period is 90 clocks of 3 ns (270 ns), and a cycle is 32 periods
-(8.64 us).  After reset the sequencer runs a start-up auto-zero of 4 periods.
+(8.64 us).  While rst_n is low the sequencer holds dump high and az low.
+After the synchronised release it keeps dump alone for 4 periods, so the
+CMFB nulls the dump current with gc conducting and the coupling caps' inner
+plates settle at vcmi, and then runs a start-up auto-zero of 4 periods.  The
+hold loop has its full tail in the first three of them and its small tail in
+the last, so the start-up auto-zero ends like every later one.
 
 ==================  ==========================================  ============
 phase               when                                        length
 ==================  ==========================================  ============
 tx                  count 0 of every period                     1 clock
+blank               counts 0 to 2 of every period               3 clocks
 gate                count rng of periods 0 to 31                1 clock
 strobe              2 clocks after the 32nd gate                1 clock
 dump and az         from 4 clocks after the 32nd gate           64 clocks
 settle              from the end of az to the next gate         at least 22 clocks
-start-up az         after rst_n rises                           4 periods
+dump alone          after the release of rst_n                  4 periods
+start-up az         after dump alone, full tail in the first 3  4 periods
 ==================  ==========================================  ============
 
 A gain or range request that arrives in the middle of a cycle waits for the

@@ -6,8 +6,12 @@ the specification and the plan.  Each finding below was worked by hand as a
 concrete case.  A later reading of the plan added the cases S1 and S2.  The
 first transistor cut was then measured beyond its own benches (another
 mismatch draw, the crossed corners, the whole chain's noise) and its plan for
-the drawn core was read again, which gave F1 to F8.  The last column says
-which run covers a finding today and which run is still to come.
+the drawn core was read again, which gave F1 to F8.  The signed-off channel
+was read once more, bench by bench, with the drawn core measured and the
+noise and residual offset broken down by device, which gave C1 to C17, and
+the plan for power-up and transmit blanking was read, which gave N1 to N8.
+The last column says which run covers a finding today and which run is still
+to come.
 
 .. list-table::
    :header-rows: 1
@@ -170,8 +174,9 @@ which run covers a finding today and which run is still to come.
        follower had no stability run.
      - serious
      - A loop-gain bench for each.
-     - gmr_loop, icm_loop and vcmi_loop at every corner, rows of the
-       project's own at 50 degrees.
+     - gmr_loop (gain margin), icm_loop and cmfb_loop (phase margin) and
+       vcmi_out (closed loop, since C4) at every corner, rows of the
+       project's own.
    * - F7
      - With int_core a schematic over three leaves, the wiring between the
        leaves stayed ideal and equal, and the leaves were never placed
@@ -190,3 +195,189 @@ which run covers a finding today and which run is still to come.
        broke a row stay in CI, in a configuration whose rows name their
        corners.  The offset bench takes 20 ns steps between gates.
      - CPU time per bench and of the whole CI run, recorded in the README.
+   * - C1
+     - The noise bench choked the common-mode sense node under its schematic
+       and its extracted name.  In the extracted core both are one node, so
+       two inductors in parallel made the matrix singular and the operating
+       point came from the transient fallback, with hp and hn near 0 V and gc
+       off.  Every noise figure of the drawn core was wrong.
+     - serious
+     - One choke, on the name that the simulated netlist has.  The bench
+       fails on a transient fallback and when a cap-held node is off its DC
+       window.
+     - noise at every corner (rows input_noise and input_noise_stretch) and
+       at ff_highrc in ``make crossings``.
+   * - C2
+     - The startup row only checked that each node stopped moving, so a bias
+       loop that never started (start-up device off, vcmi near 0 V) still read
+       1.25 us.
+     - serious
+     - Each node's final value is held to a window around its operating
+       point at the same corner.
+     - startup at every corner, with the planted fault that leaves the
+       start-up device off.
+   * - C3
+     - After reset az and dump were high together, so the CMFB railed and the
+       start-up auto-zero stored its correction with the hold common mode
+       0.7 V above vcm.  No bench ran the channel from power-up.
+     - serious
+     - The sequencer runs dump alone for 4 periods before the start-up
+       auto-zero.
+     - powerup at every corner (rows powerup_quiet, powerup_hit,
+       powerup_hold_cm), seq_bench.
+   * - C4
+     - The vcmi followers' only feedback is their own Cgs, so the loop bench
+       read a loop gain of -158 dB and 180 degrees by construction.
+     - serious (the row could not fail)
+     - The followers are judged closed loop: output impedance peaking and a
+       load step.
+     - vcmi_out at every corner (rows vcmi_impedance_peaking,
+       vcmi_step_overshoot, vcmi_step_settle).
+   * - C5
+     - The icm loop bench left a second, positive loop through XRCM and vcm
+       closed, and the amplifier's offset moved vcm by up to 17 mV over
+       samples.
+     - serious
+     - A stiff vcm where XRCM and XCB meet it, and the loop opened at icm.
+     - icm_loop is opened at icm, through which both paths pass (row
+       icm_phase_margin); the stiff vcm and its spread over samples are
+       later work on the references.
+   * - C6
+     - The threshold's common mode was typed into the bench while the
+       integrator's follows vcm inside the IP.
+     - serious
+     - The IP centres the threshold on its own integration common mode.
+     - later work on the references and the comparator bench.
+   * - C7
+     - Loop benches printed pm_deg = 180 when their measures failed, and the
+       gm-R loop, positive and under unity gain, was judged by a phase margin.
+     - serious
+     - A loop bench fails unless its measures exist.  The gm-R loop is judged
+       by its gain margin and fails if its gain reaches 0 dB.
+     - gmr_loop (row gmr_gain_margin), icm_loop and cmfb_loop at every
+       corner; a test of the loop-break script on a loop with a known answer.
+   * - C8
+     - The model's capture and VGA limit were fitted on the echo that the
+       model is compared on.
+     - serious
+     - Fits from other stimuli, and a second comparison point.
+     - later work on the model.
+   * - C9
+     - model_hits and model_quiet ran with no offset and no noise, so they
+       could fail only for a gain fault.
+     - serious
+     - The model runs with its own .noise figure and the stretch residual
+       offset.
+     - later work on the model.
+   * - C10
+     - The asynchronous reset missed removal by 0.28 ns at ss_n40C_1v60 from
+       the rising edge, and the SDC moved the hazard outside by launching
+       rst_n from the falling edge.
+     - serious
+     - A two-flop reset synchroniser inside the sequencer; the SDC's falling
+       edge launch is gone.
+     - seq_flow (rows sequencer_setup and sequencer_hold), seq_reset.
+   * - C11
+     - The model could not serve a chip simulation safely (no threshold input,
+       silent defaults, slow on a DC input).
+     - medium
+     - A threshold port, unknown controls give an unknown det, unknown
+       parameter names fail.
+     - later work on the model.
+   * - C12
+     - seq_bench never changed rng or gain inside az, so a sequencer that
+       loads its inputs through the whole of az passed.
+     - medium
+     - Inputs change in the middle of az, in its last clock and in the clock
+       after.
+     - seq_bench, with the planted fault that loads the inputs through az.
+   * - C13
+     - The residual offset was 84% the mismatch current of the hold
+       common-mode loop's 48 uA tail, left behind when az ends.
+     - serious for the margin
+     - Every az ends on a small hold-loop tail, and the full tail serves only
+       the start-up auto-zero's first three periods.
+     - offset with 30 samples at every corner (rows residual_offset and
+       residual_offset_stretch).
+   * - C14
+     - The input noise is half VGA and half the core's current sources,
+       against the stretch limit of 4 nV/rtHz.
+     - medium
+     - The levers of the plan's margin table, each costed.
+     - later work on the noise.
+   * - C15
+     - corrp and corrn each run about 225 um in the drawn core and cost 5.6%
+       of out32, and the pairs are not mirrored in their neighbours.
+     - medium
+     - The servo's X devices at the end facing gm_int, pairs on adjacent
+       tracks with a shield.
+     - later work on the core's wiring.
+   * - C16
+     - The documents: a specification row called a budget, no integration
+       sections, a windows curve sampled after the strobe, benches on the old
+       200 mV threshold.
+     - medium
+     - Benches on the 143 mV threshold, the windows curve read 1 ns after each
+       gate closes, the power-up sequence and the new ports in the datasheet.
+       The integration sections of the datasheet are later work.
+     - reading.
+   * - C17
+     - Size reasons that hand calculation contradicts (the Gm pair's gm
+       against 1/Rs, gc, the gm-R replica's current).
+     - minor
+     - Reasons corrected.
+     - reading.
+   * - N1
+     - With dump alone before the start-up az, nothing drove hp and hn, which
+       came out of the ramp near 0 V with gc off.
+     - serious
+     - The hold nodes are held at vcm through reset and dump alone.
+     - powerup at every corner (row powerup_hold_cm).
+   * - N2
+     - A small hold-loop tail in normal cycles would never reach the
+       one-cycle offset bench, whose start-up az ran on the full tail.
+     - serious
+     - The start-up az ends on the small tail for its last period, marked by
+       the sequencer's full_tail output.
+     - offset with 30 samples at every corner; the offset bench drives
+       full_tail as the sequencer does.
+   * - N3
+     - With larger coupling resistors the inner plates settle for several
+       us after the ramp, and a plate mismatch leaves a decaying differential
+       that the az never sees.
+     - serious
+     - The inner plates are held at vcmi through reset and dump alone; the
+       power-up bench's first cycle is quiet.
+     - powerup at every corner (row powerup_quiet).
+   * - N4
+     - In the I/Q pair each integration node would feed four comparators and
+       each threshold hold one.
+     - serious
+     - One shared threshold hold per side.
+     - later work on the I/Q pair.
+   * - N5
+     - The next stage had no CPU budget.
+     - serious
+     - A CPU table for the next stage.
+     - CPU per bench recorded in the README.
+   * - N6
+     - Clamps of the inner plates to vcmi for the tx clock would drain the
+       leakage charge too slowly and move out32 three times more than no
+       blanking.
+     - fatal
+     - One switch between the plates, closed for three clocks from tx, with
+       the leakage ending inside the tx clock.
+     - blanking at tt and ss_hot (row blanking_shift).
+   * - N7
+     - Clamps of 50 to 250 ohm to vcmi inject about 190 fC a plate, and their
+       mismatch is 0.46 mV 3-sigma at the gate every period.
+     - serious
+     - The plate switch puts its charge into the common mode; the clamps to
+       vcmi are a few kohm and act only in reset and dump alone; the offset
+       bench drives blank.
+     - offset with 30 samples at every corner.
+   * - N8
+     - rng 0 and 1 would put the gate inside the blank.
+     - serious
+     - rng is clamped to 3..89.
+     - seq_bench checks that gate and blank never overlap.

@@ -241,6 +241,46 @@ Step lost to the drawn wiring
    0.32% at ss_hot, over the 0.25% budget, while windows_linearity stays
    within 6%.
 
+Residual offset left by the hold common-mode loop
+   The residual offset was 0.79 mV at 3 sigma at ss_cold, 84% of it the
+   mismatch current of the hold common-mode loop's 48 uA tail, stored with
+   the correction when az ended.  Every az now ends on a 4 uA tail, and the
+   full tail is added only while full_tail is high, in the first three
+   periods of the start-up auto-zero.  The loop's current at the end of az
+   fell from 0.495 uA to 79 nA sigma, and the residual to 0.25 to 0.31 mV at
+   3 sigma over the locked corners (offset, extracted, 30 samples), which
+   meets the specification's stretch of 0.5 mV.  This is the first attempt
+   at the plan's 0.25 mV target.  What is left is mostly a per-window charge
+   from the gate edges in gm_int's steering (71 uV sigma at ss_cold, found by
+   comparing 3 ns and 6 ns gates), which the auto-zero cannot store.
+
+Hold common mode after the start-up auto-zero
+   With the small tail in the last period of the start-up auto-zero, the
+   hold common mode ends 11 to 44 mV from vcm over the locked corners
+   (powerup, extracted), close to the 50 mV row at ss_cold.  The small
+   tail's common-mode loop crosses at only 1.7 to 2.2 MHz, so one period on
+   it holds the common mode that the full tail set rather than correcting
+   it.
+
+Supply port shorted in LVS
+   The first redraw of az_servo ran the ib_servo port along the servo's ib
+   track through the tracks of the new dump-alone decode, and LVS merged
+   them.  The ib_servo pad now sits on the servo's side facing gm_int.
+
+Blanking switch too weak at low supply
+   Sized like the series switches (64 um PMOS), the blanking switch was
+   267 ohm at ss_cold and 201 ohm at ss_hot, because its NMOS half is off
+   near 0.95 V at 1.62 V.  A 160 um PMOS half gives 108 and 84 ohm.  With it
+   the leakage pulse moves out32 by 0.77 mV at tt against 47 mV with the
+   switch held open (blanking, schematic core).
+
+Glitch filter slower than assumed
+   The dump-alone decode was first taken as about 1 ns of filter.  Simulated,
+   its two long-channel stages take 2.7 ns at ff_hot to 4.8 ns at ss_cold.
+   That is still far inside a period, and the comment now gives the
+   simulated figure.  With dump and az skewed by 300 ps either way, the
+   filtered control peaks at 4 to 9 mV, so no clamp acts in normal cycles.
+
 Comparator
 ----------
 
@@ -393,6 +433,50 @@ Gain change read at the lower code
    tested the threshold and not the change.  The case now runs the code 6
    cycle without echo, where a request that took effect at once would show as
    a false alarm, and the echoes in the next cycle at code 7.
+
+Benches
+-------
+
+Rows that could not fail
+   A review found four rows that read met whatever the circuit did.  The
+   noise bench choked the sense node under its schematic and its extracted
+   name, which are one node in the extracted core, so two inductors in
+   parallel made the matrix singular and the operating point came from the
+   transient fallback (hp and hn near 0 V, gc off).  It now chokes the node
+   once, under the schematic name that the sign-off renames with the core,
+   and fails on a fallback or a cap-held node more than 50 mV from the
+   schematic's level (``benches/op_check.py``).  The startup row only asked
+   each node to stop moving; with the start-up device off the bias loop
+   stayed dead and the row read 1.25 us.  It now holds each node's final
+   value to 20 mV of an operating point at full supply in the same run, and
+   the planted fault fails it at every corner.  The loop benches printed
+   180 degrees when their measures failed; they now fail unless every
+   measure exists and the loop has the sign they name.
+
+icm loop opened on the wrong side of vcm
+   Opened at the gate of XCA, the integration common-mode loop read -179
+   degrees at low frequency, so the new sign check rejected it: the positive
+   path through XRCM and vcm closes there with a gain above one.  The loop is
+   now opened at icm, through which both paths pass, and reads 96 to 97
+   degrees at the locked corners (icm_loop, schematic).  The 94.8 degrees of
+   the earlier bench came from a loop of the wrong sign.
+
+Blanking bench too slow in cosimulation
+   The first blanking bench ran three channels on one sequencer, with and
+   without leakage.  At tt it took over 13 CPU-minutes and stopped on an
+   Icarus time reversal at a leakage edge.  It is now a plain deck on the
+   sequencer's schedule from pulse sources, running one channel three times
+   (no leakage, then each polarity) with 20 ns steps between the gates:
+   about 4.5 minutes at tt beside other runs.
+
+Pulse sources with their width and fall swapped
+   The blanking deck first read an out32 of 153 mV at tt against 311 mV.
+   Its pulses were written as delay, rise, width, fall, but ngspice reads
+   delay, rise, fall, width, so each gate fell over 2.9 ns.  The harness's
+   breakpoint sources had the same order, and their test read them the same
+   way, so one corner of the gate and one of the strobe source were never
+   where the test said.  The sources and the test now follow ngspice's order,
+   with a test of the corners of a known pulse.
 
 Model
 -----

@@ -45,7 +45,11 @@ capacitor c_15p7 15.7
 device n_w1_l0p15_f1 nfet_01v8 w 1 l 0.15 nf 1
 device p_w2_l0p15_f1 pfet_01v8 w 2 l 0.15 nf 1
 device nl_w2_l1_f1 nfet_01v8_lvt w 2 l 1 nf 1
-device n_w4p8_l1_f8 nfet_01v8 w 4.8 l 1 nf 8
+device n_w4p4_l1_f8 nfet_01v8 w 4.4 l 1 nf 8
+device n_w1p6_l1_f2 nfet_01v8 w 1.6 l 1 nf 2
+device nl_w1_l0p15_f1 nfet_01v8_lvt w 1 l 0.15 nf 1
+device n_w1_l2_f1 nfet_01v8 w 1 l 2 nf 1
+device p_w2_l2_f1 pfet_01v8 w 2 l 2 nf 1
 device n_w6_l0p15_f1 nfet_01v8 w 6 l 0.15 nf 1
 device nl_w3_l1_f2 nfet_01v8_lvt w 3 l 1 nf 2
 device nl_w3_l1_f8 nfet_01v8_lvt w 3 l 1 nf 8

@@ -195,6 +195,8 @@ cmfb.write()
 
 # The devices on corrp and corrn face gm_int on the left, under the hold caps;
 # the gc pair is ABBA twice with a dummy at each end and its degeneration between.
+# The control buffers and the dump-alone decode sit at the far right, inside a
+# substrate tap ring.
 A = [f"XMGP{k}" for k in (1, 4, 5, 8)]
 B = [f"XMGN{k}" for k in (2, 3, 6, 7)]
 gc = [(f"XMG{side}{k}", "nl_w2_l1_f1") for k, side in enumerate("PNNP", 1)] + [("XRG", "r_14p3")] + [
@@ -203,38 +205,74 @@ row = lineup(0, 10.0, [
     ("XMRP", "p_w3_l1_f2"), ("XMRD", "p_w3_l1_f4"), ("XMRN", "p_w3_l1_f2"),
     ("XMS1", "nl_w3_l1_f2"), ("XMS3", "nl_w3_l1_f2"), ("XMS4", "nl_w3_l1_f2"), ("XMS2", "nl_w3_l1_f2"),
     ("XMTP", "n_w4_l1_f4"), ("XMGD1", "nl_w2_l1_f1")] + gc + [("XMGD2", "nl_w2_l1_f1"), ("XMTN", "n_w4_l1_f4"),
-    ("XMR", "nl_w3_l1_f8"), ("XMB", "n_w4_l1_f2"), ("XMST", "n_w4p8_l1_f8"), ("XMSW", "n_w6_l0p15_f1"),
-    ("XIA1N", "n_w1_l0p15_f1"), ("XIA1P", "p_w2_l0p15_f1"), ("XIA2P", "p_w2_l0p15_f1"), ("XIA2N", "n_w1_l0p15_f1")])
+    ("XMR", "nl_w3_l1_f8"), ("XSHP", "nl_w1_l0p15_f1"), ("XSHN", "nl_w1_l0p15_f1"), ("XMB", "n_w4_l1_f2"),
+    ("XMSS", "n_w1p6_l1_f2"), ("XMST", "n_w4p4_l1_f8"), ("XMSF", "n_w6_l0p15_f1"), ("XMSW", "n_w6_l0p15_f1")])
+SMALL = "n_w1_l0p15_f1", "p_w2_l0p15_f1"
+logic = [
+    ["XIA1N", "XIA1P"], ["XIA2P", "XIA2N"], ["XID1N", "XID1P"], ["XIF1P", "XIF1N"], ["XIF2N", "XIF2P"],
+    ["XNA1N", "XNA2N", "XNA1P", "XNA2P"], ["XDH1P", "XDH1N"], ["XDH2N", "XDH2P"], ["XDH3P", "XDH3N"],
+    ["XNH1N", "XNH2N", "XNH1P", "XNH2P"]]
+slow = lambda m: m[:4] in ("XDH2", "XDH3")
+kind = lambda m: ("p_w2_l2_f1" if m.endswith("P") else "n_w1_l2_f1") if slow(m) else SMALL[m.endswith("P")]
+start = max(x + layout.cell(d).dbbox().width() for d, x, _ in row[0].values()) + 5.0
+controls = lineup(start, 10.0, [(m, kind(m)) for gate in logic for m in gate])
 U = lambda k: up(10.0, k)
 D = lambda k: down(min(y for _, _, y in row[0].values()), k)
-servo = Drawing("az_servo", [row, lineup(0, None, [("XCHP", "c_31p5"), ("XCHN", "c_31p5")], base=U(18))])
+servo = Drawing("az_servo", [row, controls, lineup(0, None, [("XCHP", "c_31p5"), ("XCHN", "c_31p5")], base=U(18))])
 dummies = ["XMGD1", "XMGD2"]
-nmos = ["XIA1N", "XIA2N", "XMSW", "XMST", "XMB", "XMTP", "XMTN", "XMS1", "XMS2", "XMS3", "XMS4", "XMR"] + A + B + dummies
-pmos = ["XIA1P", "XIA2P", "XMRD", "XMRP", "XMRN"]
+gates = [m for gate in logic for m in gate]
+nmos = ["XMSW", "XMSF", "XMSS", "XMST", "XMB", "XMTP", "XMTN", "XMS1", "XMS2", "XMS3", "XMS4", "XMR", "XSHP", "XSHN"] + A + B + dummies \
+    + [m for m in gates if m.endswith("N")]
+pmos = ["XMRD", "XMRP", "XMRN"] + [m for m in gates if m.endswith("P")]
 right = lambda m: servo.edge(m, 1)
+mid = lambda m: servo.edge(m, 0)
+low = min(y for _, _, y in controls[0].values())
+servo.ring(start - 2.5, low - 0.9, max(right(m) for m in gates) + 1.7, 10.9)
 
 # held pair outside, correction pair inside, the same order as in gm_int
-servo.net("hp", [(U(0), ["XCHP.t"]), (D(7), ["XMS1.g", "XMS2.g"] + [f"{m}.g" for m in A])], joins=[servo.edge("XMS1", -1)], label=True)
+servo.net("hp", [(U(0), ["XCHP.t", "XSHP.d"]), (D(7), ["XMS1.g", "XMS2.g"] + [f"{m}.g" for m in A])],
+          joins=[servo.edge("XMS1", -1)], label=True)
 servo.net("gsp", [(U(1), ["XMTP.d", "XRG.p"] + [f"{m}.s" for m in A])])
-servo.net("vss", [(U(2), ["XIA1N.s", "XIA2N.s", "XMST.s", "XMB.s", "XMTP.s", "XMTN.s", "XCHP.bt", "XCHN.bt"]
-                   + [f"{m}.{t}" for m in dummies for t in "sd"]),
+servo.net("vss", [(U(2), ["XMSS.s", "XMST.s", "XMB.s", "XMTP.s", "XMTN.s", "XCHP.bt", "XCHN.bt", "RING.b"]
+                   + [f"{m}.{t}" for m in dummies for t in "sd"]
+                   + [f"{m}.s" for m in gates if m.endswith("N")]),
                   (D(4), [f"{m}.b" for m in nmos] + [f"{m}.g" for m in dummies])], joins=[-2.0], label=True)
 servo.net("corrp", [(U(3), ["XMS1.d", "XMS3.d", "XMRP.d"] + [f"{m}.d" for m in A])], label=True)
 servo.net("corrn", [(U(7), ["XMS2.d", "XMS4.d", "XMRN.d"] + [f"{m}.d" for m in B])], label=True)
-servo.net("vdd", [(U(8), ["XIA1P.s", "XIA2P.s", "XMRD.s", "XMRP.s", "XMRN.s"]), (D(3), [f"{m}.b" for m in pmos])],
-          joins=[-1.0], label=True)
+servo.net("vdd", [(U(8), ["XMRD.s", "XMRP.s", "XMRN.s"]
+                   + [f"{m}.s" for m in gates if m.endswith("P") and m not in ("XNA2P", "XNH2P")]),
+                  (D(3), [f"{m}.b" for m in pmos])], joins=[-1.0], label=True)
 servo.net("gsn", [(U(9), ["XMTN.d"] + [f"{m}.s" for m in B]), (D(6), ["XRG.n"])], joins=[right("XRG")])
-servo.net("hn", [(U(10), ["XCHN.t"]), (D(8), ["XMS3.g", "XMS4.g"] + [f"{m}.g" for m in B])], joins=[right("XMS2")], label=True)
+servo.net("hn", [(U(10), ["XCHN.t", "XSHN.d"]), (D(8), ["XMS3.g", "XMS4.g"] + [f"{m}.g" for m in B])],
+          joins=[right("XMS2")], label=True)
 
-# hold common-mode loop, bias and control buffer
+# hold common-mode loop, its two tails, the hold switches and the bias
 servo.net("pcs", [(U(11), ["XMSW.d", "XMS1.s", "XMS2.s", "XMS3.s", "XMS4.s", "XMR.s"])])
 servo.net("prd", [(U(12), ["XMR.d", "XMRD.d"]), (D(10), ["XMRD.g", "XMRP.g", "XMRN.g"])], joins=[right("XMRD")])
-servo.net("pt", [(U(13), ["XMST.d", "XMSW.s"])])
-servo.net("azb", [(U(14), ["XIA1N.d", "XIA1P.d"]), (D(1), ["XIA2N.g", "XIA2P.g"])], joins=[right("XIA1P")])
-servo.net("azt", [(U(15), ["XIA2N.d", "XIA2P.d"]), (D(2), ["XMSW.g"])], joins=[right("XIA2N")])
-servo.net("ib", [(U(16), ["XMB.d"]), (D(5), ["XMB.g", "XMST.g", "XMTP.g", "XMTN.g"])], joins=[right("XMB")], label=True)
+servo.net("pt", [(U(13), ["XMSS.d", "XMSF.d", "XMSW.s"])])
+servo.net("pf", [(U(14), ["XMST.d", "XMSF.s"])])
+servo.net("ib", [(U(16), ["XMB.d"]), (D(5), ["XMB.g", "XMSS.g", "XMST.g", "XMTP.g", "XMTN.g"])], joins=[right("XMB")], label=True)
+servo.net("vcm", [(U(4), ["XSHP.s", "XSHN.s"]), (D(9), ["XMR.g"])], joins=[right("XSHN")], label=True)
+servo.net("holdon", [(U(17), ["XNH1N.d", "XNH2N.d", "XNH2P.d"]), (D(13), ["XSHP.g", "XSHN.g"])], joins=[mid("XNH2P")])
+
+# control buffers and the dump-alone decode
+# net, outputs, U track, inputs, D track, device whose middle joins them
+for net, outputs, out, inputs, into, driver in [
+        ("azb", ["XIA1N.d", "XIA1P.d"], 14, ["XIA2N.g", "XIA2P.g"], 1, "XIA1P"),
+        ("azt", ["XIA2N.d", "XIA2P.d"], 15, ["XMSW.g", "XNA2N.g", "XNA2P.g"], 2, "XIA2N"),
+        ("dumpb", ["XID1N.d", "XID1P.d"], 16, ["XNA1N.g", "XNA1P.g"], 7, "XID1P"),
+        ("fullb", ["XIF1N.d", "XIF1P.d"], 14, ["XIF2N.g", "XIF2P.g"], 5, "XIF1N"),
+        ("fullt", ["XIF2N.d", "XIF2P.d"], 15, ["XMSF.g"], 6, "XIF2P"),
+        ("alone", ["XNA1N.d", "XNA2N.d", "XNA2P.d"], 14, ["XDH1N.g", "XDH1P.g"], 5, "XNA2P"),
+        ("aloneb", ["XDH1N.d", "XDH1P.d"], 15, ["XDH2N.g", "XDH2P.g", "XNH1N.g", "XNH1P.g"], 7, "XDH1N"),
+        ("ad1", ["XDH2N.d", "XDH2P.d"], 14, ["XDH3N.g", "XDH3P.g"], 5, "XDH2P"),
+        ("ad2", ["XDH3N.d", "XDH3P.d"], 16, ["XNH2N.g", "XNH2P.g"], 8, "XDH3N")]:
+    servo.net(net, [(U(out), outputs), (D(into), inputs)], joins=[mid(driver)])
+servo.net("na", [(U(13), ["XNA1P.d", "XNA2P.s"])])
+servo.net("nh", [(U(13), ["XNH1P.d", "XNH2P.s"])])
 servo.net("az", [(D(0), ["XIA1N.g", "XIA1P.g"])], label=True)
-servo.net("vcm", [(D(9), ["XMR.g"])], label=True)
+servo.net("dump", [(D(11), ["XID1N.g", "XID1P.g"])], label=True)
+servo.net("full_tail", [(D(12), ["XIF1N.g", "XIF1P.g"])], label=True)
 servo.write()
 
 
@@ -411,7 +449,7 @@ gm.write()
 
 core = layout.create_cell("int_core")
 frames = {leaf: leaf.cell.dbbox() for leaf in (gm, servo, cmfb)}
-PORTS = ["vdd", "vss", "inp", "inn", "gate", "dump", "az", "intp", "intn", "vcm", "ib_gm", "ib_cmfb", "ib_servo"]
+PORTS = ["vdd", "vss", "inp", "inn", "gate", "dump", "az", "full_tail", "intp", "intn", "vcm", "ib_gm", "ib_cmfb", "ib_servo"]
 
 
 def track(leaf, net, index):
@@ -485,5 +523,20 @@ for name, net, index, x in (("gate", "gate", 0, 3.0), ("dump", "dump", 0, 4.5), 
 for name in ("intp", "intn"):
     port(name, gm, name, 0, gm.tracks[name][0][0] - 1.0)
 port("ib_cmfb", cmfb, "ib", 1, offset[cmfb][0] + frames[cmfb].left - 2.0)
-port("ib_servo", servo, "ib", 1, offset[servo][0] + frames[servo].right + 2.0)
+
+# dump and full_tail reach the servo's decode under gm_int, clear of every
+# track between the leaves
+floor = frames[gm].bottom - 3.0
+_, _, y = track(gm, "dump", 0)
+rect("m4", left - 4.85, floor - 0.3, left - 4.15, y)
+for x in (left - 4.5, right + 11.5):
+    rect("via3", x - 0.1, floor - 0.1, x + 0.1, floor + 0.1)
+rect("m3", left - 4.85, floor - 0.2, right + 11.8, floor + 0.2)
+for net, x, bottom in (("dump", right + 11.5, floor), ("full_tail", right + 12.9, floor - 1.5)):
+    x1, _, y = track(servo, net, 0)
+    rect("m4", x - 0.35, bottom - 0.35, x + 0.35, y + 0.3)
+    rect("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rect("m3", x - 0.3, y - 0.2, x1 + 0.3, y + 0.2)
+core.shapes(LAYER["m4label"]).insert(db.DText("full_tail", db.DTrans(right + 12.9, floor - 1.5)))
+port("ib_servo", servo, "ib", 1, offset[servo][0] + frames[servo].left - 6.0)
 core.write(f"{OUT}/int_core.gds")

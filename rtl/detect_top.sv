@@ -10,15 +10,17 @@ module detect_top #(
   parameter int ECHO_GATES = 32,
   parameter int ECHO_FIRST_GATE = 0,
   parameter int NEXT_GAIN = GAIN,
-  parameter int GAIN_STEP_GATE = 0
+  parameter int GAIN_STEP_GATE = 0,
+  parameter int RESET_START = 1000,
+  parameter int RESET_LENGTH = 9000
 ) (
   input  logic       tie,
-  output logic [7:0] controls
+  output logic [9:0] controls
 );
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
-  logic       gate, dump, az, strobe, tx;
+  logic       gate, dump, az, full_tail, blank, strobe, tx;
   logic [2:0] g;
   logic [2:0] gain = 3'(GAIN);
 
@@ -29,8 +31,8 @@ module detect_top #(
   // Reset starts after ngspice has taken its first small steps; an output
   // change before them is scheduled in the past and draws a warning.
   initial begin
-    #1000 rst_n = 1'b0;
-    #9000 rst_n = 1'b1;
+    #(RESET_START) rst_n = 1'b0;
+    #(RESET_LENGTH) rst_n = 1'b1;
   end
 
   sequencer sequencer (
@@ -41,6 +43,8 @@ module detect_top #(
     .gate(gate),
     .dump(dump),
     .az(az),
+    .full_tail(full_tail),
+    .blank(blank),
     .strobe(strobe),
     .tx(tx),
     .g(g)
@@ -68,6 +72,6 @@ module detect_top #(
     if (GAIN_STEP_GATE > 0 && gates == GAIN_STEP_GATE)
       gain <= 3'(NEXT_GAIN);
 
-  assign controls = {echo, g[2], g[1], g[0], strobe, az, dump, gate};
+  assign controls = {echo, g[2], g[1], g[0], strobe, full_tail, blank, az, dump, gate};
 
 endmodule

@@ -11,9 +11,11 @@ XMPC ib_cmfb pmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd
 XMPS ib_servo pmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA, copy of the diode
 
 * gm-R loop
-* MN1 runs at the pair units' W/L and near their current, so its gm, and
-* theirs, is set by RB.  MC1 and MC2 hold the drains of MN1 and MN2 at the
-* same voltage, which keeps gm x RB within a few percent over the supply range.
+* MN1 runs at the pair units' W/L, but at 8.3 uA against about 13 uA a unit in
+* the stage 1 pair, so RB sets the pair's gm up to that current ratio (about
+* 1.25 in gm at strong inversion) and not one for one.  MC1 and MC2 hold the
+* drains of MN1 and MN2 at the same voltage, which keeps gm x RB within a few
+* percent over the supply range.
 * The loop current moves by about 1.4% for each mV of Vt between MN1 and MN2
 * (K = 8 puts 80 mV across RB), so the replica is sized for area and not for
 * current: scaling W and L together keeps the density and the 8.3 uA, and by

@@ -1,12 +1,12 @@
 * regal-echo channel, analog top
 .include int_core.spice
 
-.subckt channel vdd vss inp inn ibias g0 g1 g2 vthp vthn gate dump az strobe det
+.subckt channel vdd vss inp inn ibias g0 g1 g2 vthp vthn gate dump az full_tail blank strobe det
 
 xbias vdd vss ibias vcm vcmi ib_vga1 ib_vga2 ib_gm ib_cmfb ib_servo bias
-xvga1 vdd vss inp inn az g2 g0 v1p v1n vcmi ib_vga1 vga_stage1
+xvga1 vdd vss inp inn az dump blank g2 g0 v1p v1n vcmi ib_vga1 vga_stage1
 xvga2 vdd vss v1p v1n g1 v2p v2n ib_vga2 vga_stage2
-xcore vdd vss v2p v2n gate dump az intp intn vcm ib_gm ib_cmfb ib_servo int_core
+xcore vdd vss v2p v2n gate dump az full_tail intp intn vcm ib_gm ib_cmfb ib_servo int_core
 xcomp vdd vss intp intn vthp vthn strobe det strongarm
 
 * estimated wire loads, signal path

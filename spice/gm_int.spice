@@ -98,8 +98,8 @@ XCVCP vcp vss sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5 $ 4 pF, supplies the stee
 * input pair, cross-coupled to the folding nodes so that intp follows inp
 XMTP sp ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 40 uA tail, 4 units
 XMTN sn ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 40 uA tail, 4 units
-XMIP corrn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm near 0.6 mS at 40 uA, small beside 1/Rs
-XMIN corrp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm near 0.6 mS at 40 uA, small beside 1/Rs
+XMIP corrn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm near 0.6 mS at 40 uA, four times 1/Rs, so the pair still sets a fifth of Gm
+XMIN corrp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm near 0.6 mS at 40 uA, four times 1/Rs, so the pair still sets a fifth of Gm
 XRDEG sp sn vss sky130_fd_pr__res_high_po w=0.35 l=14.2 $ 2 Rs, sets Gm near 100 uS with the pair and the tt output after 32 windows near 330 mV
 
 * top sources

@@ -107,6 +107,7 @@ def test_deck_breakpoints_cover_every_edge(tmp_path):
 
 def test_breakpoint_check_sees_the_code_edge_dropped(tmp_path):
     figures, _ = run_bench(tmp_path, image_parameters())
-    deck = deck_text(DECK).replace("td=9568n", "td=9578n")
+    deck = deck_text(DECK).replace("td={t_release+10644n}", "td={t_release+10654n}")
     assert deck != deck_text(DECK)
-    assert figures["g_change_ps"] not in breakpoints(deck, 18.5e-6)
+    assert figures["g_change_ps"] in breakpoints(deck_text(DECK), 19.6e-6)
+    assert figures["g_change_ps"] not in breakpoints(deck, 19.6e-6)

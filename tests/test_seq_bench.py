@@ -1,4 +1,4 @@
-"""Sequencer bench around the channel model, its planted fault, and a design that doesn't compile."""
+"""Sequencer bench around the channel model, its planted faults, and a design that doesn't compile."""
 
 import os
 import re
@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "seq_bench.sh"
 DESIGN = ROOT / "rtl" / "sequencer.sv"
-FAULT = ROOT / "tests" / "faults" / "strobe_early.patch"
+FAULTS = ROOT / "tests" / "faults"
 
 
 def run_script(work, design=None):
@@ -29,16 +29,17 @@ def test_bench_passes(tmp_path):
     assert figures["failures"] == 0, run.stderr
     assert figures["checks"] >= 100
     assert figures["hits"] == 2
-    assert figures["silences"] == 9
+    assert figures["silences"] == 21
 
 
-def test_planted_fault_is_caught(tmp_path):
+@pytest.mark.parametrize("fault", ["strobe_early", "inputs_through_az"])
+def test_planted_fault_is_caught(tmp_path, fault):
     if shutil.which("patch") is None:
         pytest.fail("patch must be on PATH")
     copy = tmp_path / "rtl" / "sequencer.sv"
     copy.parent.mkdir()
     shutil.copy(DESIGN, copy)
-    subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=tmp_path, check=True,
+    subprocess.run(["patch", "-p1", "-i", str(FAULTS / f"{fault}.patch")], cwd=tmp_path, check=True,
                    capture_output=True, text=True)
     run, figures = run_script(tmp_path, copy)
     assert run.returncode == 0, run.stderr

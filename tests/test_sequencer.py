@@ -68,3 +68,34 @@ def test_unknown_output_is_caught(tmp_path):
     figures, _ = run_bench(tmp_path, bug)
     assert figures["unknown_outputs"] > 0
     assert figures["failures"] > 0
+
+
+def test_full_tail_into_the_last_start_up_period_is_caught(tmp_path):
+    bug = planted(tmp_path, "else if (small_tail_next && period_end)", "else if (startup_last && period_end)")
+    figures, _ = run_bench(tmp_path, bug)
+    assert figures["failures"] > 0
+
+
+def test_short_dump_alone_is_caught(tmp_path):
+    bug = planted(tmp_path, "STARTUP_AZ_PERIOD = 3'd4;", "STARTUP_AZ_PERIOD = 3'd3;")
+    figures, _ = run_bench(tmp_path, bug)
+    assert figures["failures"] > 0
+
+
+def test_release_through_one_flop_is_caught(tmp_path):
+    bug = planted(tmp_path, "assign run_n = release_sync[1];", "assign run_n = release_sync[0];")
+    figures, _ = run_bench(tmp_path, bug)
+    assert figures["failures"] > 0
+
+
+def test_blank_of_two_clocks_is_caught(tmp_path):
+    bug = planted(tmp_path, "blank <= period_start || tx || tx_late;", "blank <= period_start || tx;")
+    figures, _ = run_bench(tmp_path, bug)
+    assert figures["failures"] > 0
+
+
+def test_range_below_three_is_caught(tmp_path):
+    # rng 0 from reset puts the gate inside the blank
+    bug = planted(tmp_path, "else if (rng < 7'(FIRST_COUNT))", "else if (1'b0)")
+    figures, _ = run_bench(tmp_path, bug)
+    assert figures["failures"] > 0

@@ -49,13 +49,23 @@ def detect_plot(runs, out):
     fig.savefig(out)
 
 
+def gate_falls(time, gate):
+    """Times at which the gate column falls through half of its swing."""
+    half = (max(gate) + min(gate)) / 2
+    return [time[i] for i in range(1, len(time)) if gate[i - 1] >= half > gate[i]]
+
+
 def windows_plot(runs, records, out):
-    # transistor levels 10 ns after each gate of the hit cycle, gates from 1183.5 ns every 270 ns
+    # transistor levels 1 ns after each gate of the hit cycle closes, ahead of
+    # the strobe, which follows the last gate by 3 ns and kicks the output
     rows = [line.split() for line in (runs / "detect" / "tt" / "detect_wave.txt").read_text().split("\n")[1:] if line.strip()]
     time = [float(row[0]) for row in rows]
     output = [float(row[1]) * 1e3 for row in rows]
+    falls = gate_falls(time, [float(row[3]) for row in rows])
+    if len(falls) < 32:
+        raise ValueError(f"the detection waveform has {len(falls)} gates, not 32")
     counts = list(range(1, 33))
-    transistor = [interpolate(time, output, 1183.5e-9 + 270e-9 * (n - 1) + 10e-9) for n in counts]
+    transistor = [interpolate(time, output, fall + 1e-9) for fall in falls[:32]]
     fig, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
     axis.plot(counts, [n * transistor[0] for n in counts], "k--", lw=1, label="n x first step, tt")
     axis.plot(counts, transistor, "o", ms=3, label="transistors, tt")

@@ -9,7 +9,7 @@ model core: integrator gain, gate timing, compression, loss, pedestal and servo 
 Vdd vdd 0 {vdd}
 Iref vdd ibias 20u
 Xbias vdd 0 ibias vcm vcmi ib1 ib2 ibgm ibcmfb ibservo bias
-Xcore vdd 0 inp inn gate dump az intp intn vcm ibgm ibcmfb ibservo int_core
+Xcore vdd 0 inp inn gate dump az 0 intp intn vcm ibgm ibcmfb ibservo int_core
 
 * comparator input pair and wiring as the load
 Cldp intp 0 25f

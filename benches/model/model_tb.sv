@@ -12,7 +12,7 @@ module model_tb;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
-  logic       gate, dump, az, strobe, tx, det;
+  logic       gate, dump, az, full_tail, blank, strobe, tx, det;
   logic [2:0] g;
   real        vin = 0.0;
   real        vout;
@@ -38,7 +38,8 @@ module model_tb;
 
   sequencer sequencer (
     .clk(clk), .rst_n(rst_n), .rng(7'(RANGE)), .gain(3'(GAIN)),
-    .gate(gate), .dump(dump), .az(az), .strobe(strobe), .tx(tx), .g(g)
+    .gate(gate), .dump(dump), .az(az), .full_tail(full_tail), .blank(blank),
+    .strobe(strobe), .tx(tx), .g(g)
   );
 
   channel_model channel (

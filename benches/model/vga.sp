@@ -4,9 +4,9 @@ Vdd vdd 0 {vdd}
 Iref vdd ibias 20u
 
 Xbias vdd 0 ibias vcm vcmi ib1 ib2 ibgm ibcmfb ibservo bias
-Xs1 vdd 0 inp inn tie g2 g0 v1p v1n vcmi ib1 vga_stage1
+Xs1 vdd 0 inp inn tie 0 0 g2 g0 v1p v1n vcmi ib1 vga_stage1
 Xs2 vdd 0 v1p v1n g1 v2p v2n ib2 vga_stage2
-Xcore vdd 0 v2p v2n gate dump az intp intn vcm ibgm ibcmfb ibservo int_core
+Xcore vdd 0 v2p v2n gate dump az 0 intp intn vcm ibgm ibcmfb ibservo int_core
 
 * The integrator core is the load.  It leaves dump at 80 ns and one gate
 * opens at 100 ns, 260 ns ahead of the echo as in the detection bench, so the

@@ -21,12 +21,10 @@ set_output_delay {*}$outside -max [expr 0.2 * $period] [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 
 # Reset
-# rst_n is launched from the falling clock edge outside, so its release lies
-# half a period from the rising edges. Timed from the rising edge, the flops'
-# removal time at the slow library (about 0.8 ns) called for delay cells on
-# the reset net, which the flow's hold repair did not insert.
-set_input_delay {*}$outside -clock_fall -max [expr 0.2 * $period] [get_ports rst_n]
-set_input_delay {*}$outside -clock_fall -min 0.1 [get_ports rst_n]
+# rst_n only clears the two synchroniser flops, whose release reaches every
+# other flop from a rising edge and is timed as an internal path. The
+# asynchronous input itself is not timed.
+set_false_path -from [get_ports rst_n]
 
 # On-chip variation
 set_timing_derate -early 0.95

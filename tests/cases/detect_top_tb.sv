@@ -5,13 +5,13 @@
 module detect_top_tb;
 
   logic       tie = 1'b0;
-  logic [7:0] controls;
-  logic       echo, strobe, az, dump, gate;
+  logic [9:0] controls;
+  logic       echo, strobe, full_tail, blank, az, dump, gate;
   logic [2:0] g;
 
   detect_top dut (.tie(tie), .controls(controls));
 
-  assign {echo, g[2], g[1], g[0], strobe, az, dump, gate} = controls;
+  assign {echo, g[2], g[1], g[0], strobe, full_tail, blank, az, dump, gate} = controls;
 
   int checks = 0;
   int failures = 0;
@@ -45,7 +45,19 @@ module detect_top_tb;
     echoes++;
     check(echo_rise - gate_rise == dut.ECHO_DELAY, "echo not at its delay after the gate");
     check(!az && !dump, "echo during az");
+    check(!blank, "echo during blank");
   end
+
+  // Blank against the gate
+  int blanks = 0;
+
+  always @(posedge blank) begin
+    blanks++;
+    check(!gate, "blank rises in a gate");
+  end
+
+  always @(posedge gate)
+    check(!blank, "gate rises in a blank");
 
   always @(negedge echo)
     check($time - echo_rise == dut.ECHO_WIDTH, "echo width wrong");
@@ -60,14 +72,15 @@ module detect_top_tb;
   end
 
   initial begin
-    #18_500_000;
-    check(strobes == 2, "not exactly two strobes in 18.5 us");
+    #19_600_000;
+    check(strobes == 2, "not exactly two strobes in 19.6 us");
     check(echoes_at_strobe[0] == 32, "hit cycle has not 32 echoes");
     check(echoes_at_strobe[1] == 32, "quiet cycle has an echo");
     check(echoes == 32, "echo after the quiet cycle");
     check(gates_at_strobe[0] == 32 && gates_at_strobe[1] == 64, "not 32 gates a cycle");
     check(g == 3'd7, "gain is not the top code");
-    check(strobe_time[1] > 17_000_000 && strobe_time[1] < 18_450_000,
+    check(blanks == 73, "not one blank a period from the reset release");
+    check(strobe_time[1] > 18_000_000 && strobe_time[1] < 19_550_000,
           "second strobe outside the run");
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

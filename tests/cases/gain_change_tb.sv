@@ -9,8 +9,8 @@ module gain_change_tb #(
   parameter int ECHO_FIRST_GATE = 0
 );
 
-  logic [7:0] controls;
-  logic       echo, strobe, az, dump, gate;
+  logic [9:0] controls;
+  logic       echo, strobe, full_tail, blank, az, dump, gate;
   logic [2:0] g;
 
   detect_top #(
@@ -20,7 +20,7 @@ module gain_change_tb #(
     .ECHO_FIRST_GATE(ECHO_FIRST_GATE)
   ) dut (.tie(1'b0), .controls(controls));
 
-  assign {echo, g[2], g[1], g[0], strobe, az, dump, gate} = controls;
+  assign {echo, g[2], g[1], g[0], strobe, full_tail, blank, az, dump, gate} = controls;
 
   int checks = 0;
   int failures = 0;
@@ -75,19 +75,19 @@ module gain_change_tb #(
   end
 
   always @(posedge az)
-    if ($time > 1_100_000 && az_rise == 0)
+    if ($time > 2_200_000 && az_rise == 0)
       az_rise = $time;
 
   always @(g)
-    if ($time > 20_000) begin
+    if ($time > 2_200_000) begin
       g_changes++;
       g_change = $time;
       check(az && dump, "code moved outside az");
     end
 
   initial begin
-    #18_500_000;
-    check(strobes == 2, "not exactly two strobes in 18.5 us");
+    #19_600_000;
+    check(strobes == 2, "not exactly two strobes in 19.6 us");
     check(echoes_at_strobe == (ECHO_FIRST_GATE == 0 ? 32 : 0) && echoes == 32,
           "not 32 echoes in the cycle that ECHO_FIRST_GATE names");
     check(gates_at_strobe[0] == 32 && gates_at_strobe[1] == 64, "not 32 gates a cycle");

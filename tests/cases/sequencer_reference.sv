@@ -2,13 +2,6 @@
 // test input. The design under rtl/ must match it output for output, clock
 // for clock, because the transistor benches place breakpoints on its edges.
 
-// The sequencer runs the detection cycle of the channel from a 3 ns clock.
-// A 90-clock period counter sends tx at count 0 and opens the gate at count
-// rng in 32 consecutive periods. After the 32nd gate it strobes the comparator,
-// then holds dump and az for 64 clocks while the integrator resets and the
-// servo trims. Range and gain are taken only as az begins, and the next cycle
-// waits for a gate at least 22 clocks after az ends.
-
 `timescale 1ps/1ps
 
 module sequencer_reference (
@@ -19,6 +12,8 @@ module sequencer_reference (
   output logic       gate,
   output logic       dump,
   output logic       az,
+  output logic       full_tail,
+  output logic       blank,
   output logic       strobe,
   output logic       tx,
   output logic [2:0] g
@@ -28,7 +23,22 @@ module sequencer_reference (
   localparam int unsigned WINDOWS = 32;
   localparam int unsigned AZ_CLOCKS = 64;
   localparam int unsigned SETTLE_CLOCKS = 22;
-  localparam int unsigned STARTUP_PERIODS = 4;
+  localparam int unsigned DUMP_ALONE_PERIODS = 4;
+  localparam int unsigned STARTUP_AZ_PERIODS = 4;
+  localparam int unsigned FULL_TAIL_PERIODS = 3;
+
+  // Reset synchroniser
+  logic [1:0] release_sync;
+  logic       run_n;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      release_sync <= '0;
+    else
+      release_sync <= {release_sync[0], 1'b1};
+  end
+
+  assign run_n = release_sync[1];
 
   // Period counter as a divide-by-8 prescaler and a 4-bit count of its
   // carries, so no stage carries more than four bits. count = 8 high + low.
@@ -38,8 +48,8 @@ module sequencer_reference (
 
   assign period_end = (high == 4'(LAST_COUNT / 8)) && (low == 3'(LAST_COUNT % 8));
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge run_n) begin
+    if (!run_n) begin
       low <= '0;
       high <= '0;
     end else if (period_end) begin
@@ -52,37 +62,34 @@ module sequencer_reference (
     end
   end
 
-  // Range and gain, taken in the first clock of az
-  // The load enable is its own flop, set with az, to keep it off the az
-  // compare path.
+  // Range and gain, taken in the first clock of every az
   logic [6:0] range_q;
   logic       take_inputs;
   logic [3:0] tail;
+  logic       az_begin;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
-      take_inputs <= 1'b1;
+  always_ff @(posedge clk or negedge run_n) begin
+    if (!run_n)
+      take_inputs <= 1'b0;
     else
-      take_inputs <= tail[3];
+      take_inputs <= az_begin;
   end
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      range_q <= '0;
+  always_ff @(posedge clk or negedge run_n) begin
+    if (!run_n) begin
+      range_q <= 7'd3;
       g <= '0;
     end else if (take_inputs) begin
-      range_q <= (rng > 7'(LAST_COUNT)) ? 7'(LAST_COUNT) : rng;
+      range_q <= (rng > 7'(LAST_COUNT)) ? 7'(LAST_COUNT) : (rng < 7'd3) ? 7'd3 : rng;
       g <= gain;
     end
   end
 
   // Gate match, registered
-  // Every output goes through the same two flops after the counter, so their
-  // relative timing holds and no compare shares a clock with the control logic.
   logic match;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
+  always_ff @(posedge clk or negedge run_n) begin
+    if (!run_n)
       match <= 1'b0;
     else
       match <= (high == range_q[6:3]) && (low == range_q[2:0]);
@@ -95,15 +102,15 @@ module sequencer_reference (
   logic       armed;
   logic       fire;
   logic       last_fire;
-  logic       az_state;
+  logic       dump_state;
   logic       clear;
 
   assign fire = armed && match;
   assign last_fire = fire && final_window;
-  assign clear = az_state || last_fire || (tail != '0);
+  assign clear = dump_state || last_fire || (tail != '0);
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge run_n) begin
+    if (!run_n) begin
       windows <= '0;
       final_window <= 1'b0;
       tail <= '0;
@@ -116,10 +123,10 @@ module sequencer_reference (
     end
   end
 
-  // Settle count after az
+  // Settle count after dump
   // It restarts on the last gate as well, so no gate can follow it before az.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge run_n) begin
+    if (!run_n) begin
       settle <= '0;
       armed <= 1'b0;
     end else if (clear) begin
@@ -131,60 +138,72 @@ module sequencer_reference (
     end
   end
 
-  // Auto-zero, 4 periods from reset and 64 clocks after every cycle
-  // az_state is an internal copy of az, so the output flops drive only the
-  // pins.
+  // Start-up: dump alone, then az on the full tail and on the small one
+  // dump_state is an internal copy of dump, so the output flops drive only
+  // the pins.
   logic [5:0] az_clocks;
   logic       startup;
-  logic [1:0] startup_periods;
+  logic [3:0] startup_periods;
   logic       az_end;
 
+  assign az_begin = tail[3]
+      || (startup && period_end && (startup_periods == 4'(DUMP_ALONE_PERIODS - 1)));
   assign az_end = startup
-      ? (period_end && (startup_periods == 2'(STARTUP_PERIODS - 1)))
+      ? (period_end && (startup_periods == 4'(DUMP_ALONE_PERIODS + STARTUP_AZ_PERIODS - 1)))
       : (az_clocks == 6'(AZ_CLOCKS - 1));
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge run_n) begin
+    if (!run_n) begin
       startup <= 1'b1;
       startup_periods <= '0;
       az_clocks <= '0;
-      az_state <= 1'b1;
-      az <= 1'b1;
+      dump_state <= 1'b1;
+      az <= 1'b0;
       dump <= 1'b1;
+      full_tail <= 1'b0;
     end else begin
       if (startup && period_end)
-        startup_periods <= startup_periods + 2'd1;
+        startup_periods <= startup_periods + 4'd1;
 
-      if (!az_state)
+      if (!az)
         az_clocks <= '0;
       else if (az_clocks != '1)
         az_clocks <= az_clocks + 6'd1;
 
-      if (az_state && az_end) begin
+      if (az && az_end) begin
         startup <= 1'b0;
-        az_state <= 1'b0;
+        dump_state <= 1'b0;
         az <= 1'b0;
         dump <= 1'b0;
-      end else if (tail[3]) begin
-        az_state <= 1'b1;
-          az <= 1'b1;
+      end else if (az_begin) begin
+        dump_state <= 1'b1;
+        az <= 1'b1;
         dump <= 1'b1;
       end
+
+      if (startup && period_end)
+        full_tail <= (startup_periods >= 4'(DUMP_ALONE_PERIODS - 1))
+            && (startup_periods < 4'(DUMP_ALONE_PERIODS + FULL_TAIL_PERIODS - 1));
     end
   end
 
   // Output pulses
   logic period_start;
+  logic blank_next;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge run_n) begin
+    if (!run_n) begin
       period_start <= 1'b0;
+      blank_next <= 1'b0;
       tx <= 1'b0;
+      blank <= 1'b0;
       gate <= 1'b0;
       strobe <= 1'b0;
     end else begin
       period_start <= (high == '0) && (low == '0);
+      blank_next <= (high == '0) && (low <= 3'd2);
       tx <= period_start;
+      blank <= blank_next;
       gate <= fire;
       strobe <= tail[1];
     end

@@ -8,18 +8,20 @@ module sequencer_schedule_tb;
   logic       rst_n = 1'b1;
   logic [6:0] rng = 7'd30;
   logic [2:0] gain = 3'd7;
-  logic [7:0] design_outputs, reference_outputs;
+  logic [9:0] design_outputs, reference_outputs;
 
   sequencer dut (
     .clk(clk), .rst_n(rst_n), .rng(rng), .gain(gain),
     .gate(design_outputs[0]), .dump(design_outputs[1]), .az(design_outputs[2]),
-    .strobe(design_outputs[3]), .tx(design_outputs[4]), .g(design_outputs[7:5])
+    .strobe(design_outputs[3]), .tx(design_outputs[4]), .g(design_outputs[7:5]),
+    .full_tail(design_outputs[8]), .blank(design_outputs[9])
   );
 
   sequencer_reference reference (
     .clk(clk), .rst_n(rst_n), .rng(rng), .gain(gain),
     .gate(reference_outputs[0]), .dump(reference_outputs[1]), .az(reference_outputs[2]),
-    .strobe(reference_outputs[3]), .tx(reference_outputs[4]), .g(reference_outputs[7:5])
+    .strobe(reference_outputs[3]), .tx(reference_outputs[4]), .g(reference_outputs[7:5]),
+    .full_tail(reference_outputs[8]), .blank(reference_outputs[9])
   );
 
   always #1500 clk = ~clk;
@@ -39,7 +41,7 @@ module sequencer_schedule_tb;
       if (design_outputs !== reference_outputs) begin
         differing_clocks++;
         if (differing_clocks <= 10)
-          $display("differ at %0t ps: {g, tx, strobe, az, dump, gate} %b, reference %b",
+          $display("differ at %0t ps: {blank, full_tail, g, tx, strobe, az, dump, gate} %b, reference %b",
                    $time, design_outputs, reference_outputs);
       end
       gates += reference_outputs[0];

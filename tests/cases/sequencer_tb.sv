@@ -8,7 +8,7 @@ module sequencer_tb;
   logic       rst_n = 1'b1;
   logic [6:0] rng = 7'd0;
   logic [2:0] gain = 3'd0;
-  logic       gate, dump, az, strobe, tx;
+  logic       gate, dump, az, full_tail, blank, strobe, tx;
   logic [2:0] g;
 
   sequencer dut (.*);

@@ -241,8 +241,12 @@ with the monitor of `benches/seq_monitor.sv`), `seq_reset` (unknown outputs
 after reset in Icarus) and `seq_flow` (`benches/seq_flow.sh`, the stock
 OpenROAD flow on sky130hd with `flow/sequencer/config.mk`, repaired and
 timed at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate in the SDC).  The
-flow's SDC launches rst_n from the falling clock edge, so the chip's reset
-synchroniser must release it there.
+sequencer releases rst_n through a two-flop synchroniser of its own, so the
+flow times the release from the rising edge and rst_n itself is a false path.
+After the release it holds dump alone for 4 periods and then runs the
+start-up auto-zero for 4 periods, the first three with full_tail high.  blank
+is high for the tx clock and the two after it, and rng is clamped to 3..89,
+so a gate never falls inside a blank.
 
 In the sign-off run of revision 4a50d4a the routed sequencer had no
 violation, 0.193 ns of setup slack and 0.156 ns of hold slack with the 5%
@@ -370,9 +374,10 @@ budget.  The whole CI run is given under Results.
 
 ## Status
 
-Every part of the specification is built: the channel on the PDK's devices,
-the drawn and extracted integrator core, the sequencer with its bench, reset
-test and flow, and the real-number model with its bench at every corner.
+The single channel of the specification is built: the channel on the PDK's
+devices, the drawn and extracted integrator core, the sequencer with its
+bench, reset test and flow, and the real-number model with its bench at
+every corner.  The I/Q pair is not built yet.
 What is still open is listed in `signoff/pending` and under Open items below.
 
 ## Getting started
@@ -407,13 +412,13 @@ size beside the device.  `doc/blocks.rst` lists the ports.
 | block | what it does |
 |---|---|
 | bias | gm-R replica loop on res_high_po for the VGA tails (replica, mirrors and tail diodes sized for a 2% sigma of the tail current), 10 uA mirrors for the core, vcm (0.485 vdd) and vcmi, start-up path |
-| vga_stage1 | 4 pF coupling caps with 200 kohm to vcmi, series switches and tie, cascoded lvt pair, g2 switches the degeneration, g0 a load shunt |
+| vga_stage1 | 4 pF coupling caps with 200 kohm to vcmi, few-kohm clamps of their inner plates to vcmi in dump alone, a blanking switch of about 100 ohm between the inner plates, series switches and tie, cascoded lvt pair, g2 switches the degeneration, g0 a load shunt |
 | vga_stage2 | degenerated lvt pair, g1 switches a load shunt |
 | gm_int | folded degenerated transconductor (100 uS), PMOS and NMOS currents steered together by saturated common-gate devices to the integration, hold or dump nodes, steering on-levels from replicas on triode devices that track the steering Vdsat, 2 pF integration caps reset to vcm, whose bottom plates sit on a node that a slow loop moves to hold the integration common mode at vcm |
 | cmfb | senses the dump nodes' common mode and sets the PMOS sources |
-| az_servo | 2 x 2 pF hold caps, correction transconductor gc of 80 uS summing at X, hold common-mode loop during az |
+| az_servo | 2 x 2 pF hold caps held at vcm in dump alone, correction transconductor gc (about 40 uS of corrp current per volt of hp - hn) summing at X, hold common-mode loop during az on a small tail, with the full tail added while full_tail is high |
 | strongarm | dual-pair StrongARM (signal pair against threshold pair, one tail), threshold inputs held on 2 pF MIMs through 10 kohm like the integration nodes, SR latch that holds det until the next strobe |
-| sequencer | `rtl/sequencer.sv`, 90-clock period from a prescaler, 32 windows, strobe, 64 clocks of dump and az, start-up auto-zero |
+| sequencer | `rtl/sequencer.sv`, reset synchroniser, 90-clock period from a prescaler, tx and blank, 32 windows, strobe, 64 clocks of dump and az, dump alone and the start-up auto-zero after reset |
 
 The VGA keeps its DC current in fixed loads and lowers the gain with shunts
 that carry no DC, so the output common mode does not move with the code.  The
@@ -438,7 +443,7 @@ covers.
 | crossed corners that once broke a row | `signoff/crossings.toml` |
 | drawn core | `signoff/int_core.toml` with the locked kind, kit and corners in `signoff/int_core.limits.toml` |
 | open items | `signoff/pending`, printed by CI |
-| planted faults | `tests/faults/`: the g0 shunt gate driven in phase (caught by vga_step), the series switches left closed during tie (caught by tie_release_stored), the stage 1 degeneration switch driven from the inverted g2 (caught by model_hits, through the model's parameters), vcm and vcmfb swapped in the core's wiring (caught by LVS of int_core), and the strobe one clock early in the sequencer (caught by sequencer_bench) |
+| planted faults | `tests/faults/`: the g0 shunt gate driven in phase (caught by vga_step), the series switches left closed during tie (caught by tie_release_stored), the stage 1 degeneration switch driven from the inverted g2 (caught by model_hits, through the model's parameters), the bias loop's start-up device left off (caught by startup), vcm and vcmfb swapped in the core's wiring (caught by LVS of int_core), the strobe one clock early and range and gain loaded through the whole of az in the sequencer (both caught by sequencer_bench) |
 | project tests | `tests/`: the sequencer's self-checking bench in Icarus (rng 0, 22, 23, 89, 90, 127, a step from 80 to 10, gain requests in mid-cycle, reset), its schedule against the earlier design, the reset test and the flow's report reading, the detection and gain change harnesses, the model bench's fits and the model records' spreads, the settling script of the startup bench, `benches/figures.py` (worst step, gain, margin and loss of vga_gain and windows), `benches/noise_shares.py` (each block's share of the noise) and `benches/loop_break.py` (opens a loop inside a cell for the loop benches) |
 | design review | `doc/design_review.rst` |
 | design failures | `doc/failures.rst` |
@@ -453,20 +458,27 @@ The project adds these rows of its own:
 | comparator_kickback | comparator | at most 2 mV | the kickback term of the margin budget |
 | gain_change_quiet, gain_change_hit, gain_change_held | gain_change, tt and ss_hot | no false alarm in the code 6 cycle in which the request moves to code 7, a hit in the next cycle, and g still through that cycle | a gain change waits for the next auto-zero |
 | model_hits, model_quiet | model | 50 of 50 echo cycles detected, none of 50 quiet cycles | the model's detections over its 100 cycles at each corner's own parameters |
-| gmr_phase_margin, icm_phase_margin, vcmi_phase_margin | gmr_loop, icm_loop, vcmi_loop | at least 50 degrees | the gm-R bias loop, the integration common-mode loop and the vcmi followers |
+| gmr_gain_margin | gmr_loop | at least 6 dB, and the bench fails if the loop gain reaches 0 dB | the gm-R bias loop is a positive loop under unity gain |
+| icm_phase_margin | icm_loop | at least 50 degrees | the integration common-mode loop, opened at icm |
+| vcmi_impedance_peaking, vcmi_step_overshoot, vcmi_step_settle | vcmi_out | at most 6 dB over the 1 kHz value, at most 50% and at most 1 us to 5% for a 2 uA load step | the vcmi followers are no feedback amplifier, so vcmi is judged closed loop |
+| powerup_quiet, powerup_hit, powerup_hold_cm | powerup | no false alarm in the first cycle, a hit in the second, hold common mode within 50 mV of vcm as the start-up auto-zero ends | the channel from a 10 us supply ramp and the reset release |
+| blanking_shift | blanking, tt and ss_hot | at most 5 mV | a 100 mV x 1 ns leakage pulse at the end of every tx clock, either polarity, against the same hit and quiet cycles without it |
 | core_linearity | core_windows, int_core configuration | at most 10% | the specification's 32-window linearity on the drawn core alone |
 
 The headroom bench has no row.  It wires the schematic leaves as int_core
 does, because the extracted core renumbers its devices, and prints Vds - Vdsat
 of the top sources, steering devices and sinks at a full integrated swing.
 
-The gm-R loop is a positive loop whose gain peaks at -7.5 to -8 dB, so it
-never crosses 0 dB and its bench prints 180 degrees.  The vcmi bench breaks
-the followers at their gates, which only captures the loop through their
-gate-source capacitance.
+Every loop bench fails unless its measures exist and its loop has the sign
+that it names.  The gm-R loop is positive with its gain peaking near -8 dB,
+so it is judged by its gain margin.  Every deck bench fails when its
+operating point needed ngspice's transient fallback
+(`benches/op_check.py`), and the noise bench also holds each cap-held node to
+50 mV of the schematic's level when the core is extracted.
 
 ## Open items
 
-`signoff/pending` lists what is not met, each with its reason, and CI prints
-it.  All of its entries are budgets of the plan, not rows of the
-specification.
+`signoff/pending` lists what is not met or not built, each with its reason,
+and CI prints it.  The I/Q pair of the specification is not built yet.  The
+other entries are findings of the design review left to later work and
+budgets of the plan; none is a locked row.
