@@ -77,11 +77,3 @@ Vedge_settle edge_settle 0 pwl(0p 0 100p 1 200p 0 300p 1 400p 0 500p 1 600p 0
 Redge_fine edge_fine 0 1k
 Redge_settle edge_settle 0 1k
 
-* The same around every tx clock, where blank closes the plate switch, from
-* 0.5 ns before tx to 1 ns past its end.
-Vedge_txfine edge_txfine 0 pwl(0p 0 100p 1 200p 0 300p 1 400p 0 500p 1 600p 0
-+ 700p 1 800p 0 900p 1 1n 0 1.1n 1 1.2n 0 1.3n 1 1.4n 0 1.5n 1 1.6n 0 1.7n 1
-+ 1.8n 0 1.9n 1 2n 0 2.1n 1 2.2n 0 2.3n 1 2.4n 0 2.5n 1 2.6n 0 2.7n 1 2.8n 0
-+ 2.9n 1 3n 0 3.1n 1 3.2n 0 3.3n 1 3.4n 0 3.5n 1 3.6n 0 3.7n 1 3.8n 0 3.9n 1
-+ 4n 0 4.1n 1 4.2n 0 4.3n 1 4.4n 0 4.5n 1 270n 0) td={t_release+9n} r=0
-Redge_txfine edge_txfine 0 1k

@@ -29,6 +29,16 @@ gm x R followed the supply
    of the Vds difference between its two branches, which gave step errors of
    0.4 to 0.7 dB.  Matched cascodes and L = 4 PMOS hold gm x R within 4%.
 
+Gain spread with another mismatch draw
+   With the blanking switch, the plate clamps and their controls written
+   ahead of the input pair, every device of stage 1 took another mismatch
+   draw, and vga_gain7_mismatch read -0.54 dB at 3 sigma at tt against its
+   0.5 dB row (CI of revision e06dee5; 0.42 dB before).  Written after the
+   signal path, the new devices leave the earlier draws in place and the row
+   reads -0.40 dB at ss_hot and within 0.4 dB at tt (vga_gain7, 30 samples).
+   The two draws show that the 2% tail-current budget of the bias block
+   leaves this row little margin; a larger replica is listed as open.
+
 Start-up device never turned off
    The start-up pull-down was a standard-Vt device, so its node sat at 0.96 V
    at tt and the injector stayed partly on.  The pull-down is now lvt.

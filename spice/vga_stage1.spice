@@ -16,55 +16,11 @@ XI5P g0b g0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 XI6N g0t g0b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 XI6P g0t g0b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
 
-XIB1N blankb blank vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
-XIB1P blankb blank vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
-XIB2N blankt blankb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the blanking NMOS gate
-XIB2P blankt blankb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the NMOS for mobility
-XIB3N blankp blankt vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives the blanking PMOS gate
-XIB3P blankp blankt vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the NMOS for mobility
-XID1N dumpb dump vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
-XID1P dumpb dump vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
-
-* dump-alone decode
-* dump and tie rise and fall together in normal cycles, but their edges can
-* arrive some 100 ps apart. The plate clamps close only once dump high and tie
-* low has lasted through two slow stages (2.7 ns at ff_hot), so a skewed edge never
-* reaches them. They open with the first stage, as tie rises.
-XNA1N alone dumpb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR pull-down
-XNA2N alone tiet vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR pull-down
-XNA1P na dumpb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-up
-XNA2P alone tiet na vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-up
-XDH1N aloneb alone vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
-XDH1P aloneb alone vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
-XDH2N ad1 aloneb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow stage, long channel
-XDH2P ad1 aloneb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slow stage, long channel
-XDH3N ad2 ad1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow stage, long channel
-XDH3P ad2 ad1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slow stage, long channel
-XNC1N clampon aloneb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR pull-down
-XNC2N clampon ad2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR pull-down
-XNC1P nc aloneb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-up
-XNC2P clampon ad2 nc vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-up
-XIC1N clampb clampon vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
-XIC1P clampb clampon vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
-
 * input coupling
 XCCP inp cp sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72 $ 4 pF, over ten times the input capacitance
 XCCN inn cn sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72 $ 4 pF, over ten times the input capacitance
 XRCP cp vcmi vss sky130_fd_pr__res_high_po w=0.35 l=214.4 $ 200 kohm, high-pass near 0.2 MHz
 XRCN cn vcmi vss sky130_fd_pr__res_high_po w=0.35 l=214.4 $ 200 kohm, high-pass near 0.2 MHz
-
-* plate clamps, closed only in reset and dump alone
-XKPN cp clampon vcmi vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, 3 to 9 kohm with XKPP over the corners, settles 4 pF inside one period
-XKPP cp clampb vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clamp half that conducts where the NMOS has little overdrive
-XKNN cn clampon vcmi vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, 3 to 9 kohm with XKNP over the corners, settles 4 pF inside one period
-XKNP cn clampb vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clamp half that conducts where the NMOS has little overdrive
-
-* blanking switch
-* One switch between the plates carries the transmit leakage and puts its own
-* channel charge into the common mode, where two clamps to vcmi would leave
-* their mismatch as an offset.
-XBLN cp blankt cn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ NMOS half, lowers the switch to about 50 ohm at tt
-XBLP cp blankp cn vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ PMOS half, 110 ohm alone at ss_cold where the NMOS half is off
 
 * series switches and tie
 * During tie the gates leave the coupling caps and go to vcmi, so an echo that
@@ -124,6 +80,53 @@ XRHP outp hp vss sky130_fd_pr__res_high_po w=2.85 l=12.372 $ 1554 ohm, half of t
 XSHN hp g0b hn vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6 $ transmission gate, under 120 ohm at every corner
 XSHP hp g0t hn vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=29 as=29 pd=200.6 ps=200.6 $ transmission gate, under 120 ohm at every corner
 XRHN hn outn vss sky130_fd_pr__res_high_po w=2.85 l=12.372 $ 1554 ohm, half of the g0 shunt
+
+* blanking, clamps and their controls
+* These come after the signal path, so each device of the signal path keeps
+* the mismatch draw it had before they were added.
+XIB1N blankb blank vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XIB1P blankb blank vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+XIB2N blankt blankb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the blanking NMOS gate
+XIB2P blankt blankb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the NMOS for mobility
+XIB3N blankp blankt vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives the blanking PMOS gate
+XIB3P blankp blankt vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the NMOS for mobility
+XID1N dumpb dump vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XID1P dumpb dump vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+
+* dump-alone decode
+* dump and tie rise and fall together in normal cycles, but their edges can
+* arrive some 100 ps apart. The plate clamps close only once dump high and tie
+* low has lasted through two slow stages (2.7 ns at ff_hot), so a skewed edge never
+* reaches them. They open with the first stage, as tie rises.
+XNA1N alone dumpb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR pull-down
+XNA2N alone tiet vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR pull-down
+XNA1P na dumpb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-up
+XNA2P alone tiet na vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-up
+XDH1N aloneb alone vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XDH1P aloneb alone vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+XDH2N ad1 aloneb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow stage, long channel
+XDH2P ad1 aloneb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slow stage, long channel
+XDH3N ad2 ad1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow stage, long channel
+XDH3P ad2 ad1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slow stage, long channel
+XNC1N clampon aloneb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR pull-down
+XNC2N clampon ad2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR pull-down
+XNC1P nc aloneb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-up
+XNC2P clampon ad2 nc vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-up
+XIC1N clampb clampon vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XIC1P clampb clampon vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+
+* plate clamps, closed only in reset and dump alone
+XKPN cp clampon vcmi vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, 3 to 9 kohm with XKPP over the corners, settles 4 pF inside one period
+XKPP cp clampb vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clamp half that conducts where the NMOS has little overdrive
+XKNN cn clampon vcmi vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, 3 to 9 kohm with XKNP over the corners, settles 4 pF inside one period
+XKNP cn clampb vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clamp half that conducts where the NMOS has little overdrive
+
+* blanking switch
+* One switch between the plates carries the transmit leakage and puts its own
+* channel charge into the common mode, where two clamps to vcmi would leave
+* their mismatch as an offset.
+XBLN cp blankt cn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ NMOS half, lowers the switch to about 50 ohm at tt
+XBLP cp blankp cn vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ PMOS half, 110 ohm alone at ss_cold where the NMOS half is off
 
 * estimated wire loads
 Ccp cp vss 5f $ estimated wire load
