@@ -146,10 +146,11 @@ clocks of settling.
 Results
 -------
 
-Every figure below comes from ``signoff run signoff/regal_echo.toml --release``
-on revision 4a50d4a, except the drawn core's row, which comes from
-``signoff/int_core.toml`` on the same revision, and the records at the end, which come from ``make
-model-records`` and ``make yield``.  The worst figure over tt, ss_cold,
+Every figure below comes from the sign-off of ``signoff/regal_echo.toml`` in
+the CI run of revision 20c6ca4, except the drawn core's row, which comes from
+``signoff/int_core.toml`` in the same run, and the records at the end, which
+come from ``make model-records`` and ``make yield`` on earlier revisions, as
+named there.  The worst figure over tt, ss_cold,
 ss_hot and ff_hot is given, with its corner.  The view says what was
 simulated: "extracted" is the channel with the integrator core extracted from
 its layout and the VGA, bias and comparator as schematics with estimated wire
@@ -165,15 +166,15 @@ loads.
      - view
    * - detection after 32 echoes, 8 samples a corner
      - fires
-     - fires in all 32 runs, 45.3 mV over the threshold (ss_hot)
+     - fires in all 32 runs, 52.1 mV over the threshold (ss_hot sample 7)
      - extracted
    * - no detection without echo, 8 samples a corner
      - silent
-     - silent in all 32 runs, 75.5 mV under the threshold (ff_hot)
+     - silent in all 32 runs, 127.1 mV under the threshold (ss_hot sample 3)
      - extracted
    * - output after 32 windows at tt
      - threshold at half of it
-     - 285 mV, threshold 143 mV (tt)
+     - 279 mV, threshold 143 mV (tt)
      - extracted
    * - gain step
      - within 0.5 dB of 24/7 dB
@@ -181,7 +182,7 @@ loads.
      - schematic VGA, extracted core as load
    * - gain at each code
      - within 2.5 dB of 6 + 24k/7 dB
-     - 1.01 dB (ff_hot)
+     - 1.17 dB (ff_hot)
      - schematic VGA, extracted core as load
    * - VGA bandwidth at top gain
      - at least 200 MHz
@@ -189,19 +190,19 @@ loads.
      - schematic with wire loads
    * - output after 32 windows against 32 single steps
      - within 10%
-     - 4.09% (ss_hot)
+     - 3.85% (ss_hot)
      - extracted
    * - residual offset at the VGA input, 30 samples
      - within 1 mV at 3 sigma
-     - 0.79 mV (ss_cold)
+     - 0.33 mV (ss_cold)
      - extracted
    * - input-referred noise at 10 MHz
      - at most 8 nV/rtHz
-     - 7.61 nV/rtHz (ss_hot), an estimate from .noise
+     - 6.51 nV/rtHz (ss_hot), an estimate from .noise
      - extracted
    * - supply current while integrating
      - at most 6 mA
-     - 2.58 mA (tt)
+     - 2.59 mA (tt)
      - extracted
    * - CMFB phase margin
      - at least 50 degrees
@@ -209,15 +210,15 @@ loads.
      - schematic
    * - servo phase margin
      - at least 50 degrees
-     - 83.6 degrees (ff_hot)
+     - 83.7 degrees (ff_hot), both hold-loop tails
      - schematic
    * - start-up after a 10 us supply ramp
      - within 5 us
-     - 1.30 us (ff_hot)
+     - 2.21 us (ff_hot), each node within 20 mV of its operating point
      - extracted
    * - model against transistors, output after 32 windows
      - within 5%
-     - 2.41% (ss_hot)
+     - 1.23% (ff_hot)
      - model, extracted
    * - model cycles
      - at least 100
@@ -225,7 +226,7 @@ loads.
      - model
    * - sequencer bench around the model
      - no failure, at least 100 checks
-     - 0 failures in 105,810 checks
+     - 0 failures in 495,351 checks
      - RTL and model
    * - unknown outputs after reset
      - none
@@ -233,7 +234,7 @@ loads.
      - RTL in Icarus
    * - sequencer routed on sky130hd, 5% derate
      - no violation, no negative slack
-     - 0 violations, setup 0.193 ns, hold 0.156 ns
+     - 0 violations, setup 0.237 ns, hold 0.122 ns
      - routed netlist, ss_n40C_1v60 and ff_n40C_1v95
    * - comparator offset, 30 samples
      - within 5 mV at 3 sigma
@@ -249,8 +250,20 @@ loads.
      - extracted
    * - drawn core alone, 32 windows against 32 single steps
      - within 10%
-     - 3.05% (ss_hot)
+     - 2.83% (ss_hot)
      - extracted int_core
+   * - power-up from a 10 us supply ramp: first cycle, second cycle
+     - silent, then fires
+     - silent, then fires (every corner)
+     - extracted
+   * - hold common mode against vcm as the start-up auto-zero ends
+     - within 50 mV
+     - 43.9 mV (ss_cold)
+     - extracted
+   * - out32 moved by 100 mV x 1 ns of leakage at the end of every tx clock
+     - at most 5 mV
+     - 0.18 mV (ss_hot); 44.3 mV at tt with the blanking switch held open
+     - extracted
 
 Detection against echo amplitude
 --------------------------------
@@ -326,9 +339,9 @@ extracted core).
 
 .. image:: img/windows.png
 
-Output against the number of windows: transistors at tt (detect) and the
-model at each corner with the corner's own parameters (``make
-model-records``).
+Output against the number of windows at tt, read 1 ns after each gate
+closes (detect, extracted core, CI run of revision 20c6ca4).  The model's curves
+come back with the next run of ``make model-records``.
 
 .. image:: img/residual_offset.png
 
@@ -345,7 +358,8 @@ devices lose their leaf names.
 
 Detection probability and false-alarm rate per cycle against echo amplitude,
 from the model with the sign-off's residual offset, comparator offset and
-noise (``make model-records``).
+noise (``make model-records`` on revision 4a50d4a, before the changes of
+revision 20c6ca4).
 
 .. image:: img/int_core.png
 

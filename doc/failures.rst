@@ -258,8 +258,9 @@ Residual offset left by the hold common-mode loop
    full tail is added only while full_tail is high, in the first three
    periods of the start-up auto-zero.  The loop's current at the end of az
    fell from 0.495 uA to 79 nA sigma, and the residual to 0.25 to 0.31 mV at
-   3 sigma over the locked corners (offset, extracted, 30 samples), which
-   meets the specification's stretch of 0.5 mV.  This is the first attempt
+   3 sigma over the locked corners (offset, extracted, 30 samples), and to
+   0.28 to 0.34 mV with the draws of stage 1's signal path restored (CI of
+   revision 20c6ca4), which meets the specification's stretch of 0.5 mV.  This is the first attempt
    at the plan's 0.25 mV target.  What is left is mostly a per-window charge
    from the gate edges in gm_int's steering (71 uV sigma at ss_cold, found by
    comparing 3 ns and 6 ns gates), which the auto-zero cannot store.
@@ -426,14 +427,17 @@ Threshold off the integrator's common mode
 
 Noise bench choke on a renamed node
    The noise bench chokes the integrator's common-mode sense node by its
-   schematic name, xgm.csn.  The extracted core names it xgm_csn, so with the
-   drawn core the choke hung on a new node and the sense node floated, and the
-   bench read 5.22 to 6.40 nV/rtHz.  Both names are choked now, and the figure
-   is 6.55 to 7.61 nV/rtHz at the locked corners with the drawn core 61 to 75%
-   of the noise power, and 8.37 nV/rtHz at ff with high passives, 1.98 V,
-   85 C, over the 8 nV/rtHz limit (noise at every corner and crossing).  The
-   core's noise is not yet split by block, because the extracted devices lose
-   their leaf names.
+   schematic name, xgm.csn.  The extracted core was thought to name it
+   xgm_csn, so a second choke was added under that name, and the bench then
+   read 6.55 to 7.61 nV/rtHz at the locked corners and 8.37 nV/rtHz at ff
+   with high passives.  Those figures were wrong.  The sign-off renames the
+   node along with the core, so both chokes sat on one node, the matrix was
+   singular and the operating point came from the transient fallback, with
+   hp and hn near 0 V and gc off.  With one choke the figures are 5.31 to
+   6.51 nV/rtHz at the locked corners (noise, extracted, revision e06dee5)
+   and 6.33 nV/rtHz at ff_highrc, under the 8 nV/rtHz limit (see "Rows that
+   could not fail" below).  The core's noise is not split by block when it is
+   extracted, because the extracted devices lose their leaf names.
 
 Gain change read at the lower code
    The first gain change case put the echoes in the cycle at code 6 in which

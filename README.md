@@ -27,72 +27,80 @@ extracted netlist.
 
 ## Results
 
-The figures below come from `signoff run signoff/regal_echo.toml -j 8
---release` on revision 4a50d4a, run on this machine (15.4 minutes of wall
-time, SIGNOFF PASS); the later revisions change only documents, plots and the
-model records' script.  The corners are
-tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, res and cap high), ss_hot (1.62 V,
-85 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap low).  A row
-with samples runs fixed-seed mismatch at its corners.  "Extracted" means that
-int_core is the capacitance extraction of its layout, with the VGA, bias and
-comparator as schematics with estimated wire loads.
+The figures below come from the sign-off inside CI (`.ci/run`) on a clean
+clone of revision 20c6ca4, on this machine with 8 cores, where
+signoff/regal_echo.toml ended in SIGNOFF PASS.  The corners are tt (1.8 V,
+27 C), ss_cold (1.62 V, -20 C, res and cap high), ss_hot (1.62 V, 85 C, res
+and cap high) and ff_hot (1.98 V, 85 C, res and cap low).  A row with samples
+runs fixed-seed mismatch at its corners.  "Extracted" means that int_core is
+the capacitance extraction of its layout, with the VGA, bias and comparator
+as schematics with estimated wire loads.
 
 | row | limit | worst figure | where | view | result |
 |---|---|---|---|---|---|
 | detect_typical_hit | hit = 1 | 1 | tt | extracted | met |
 | detect_typical_quiet | false_alarm = 0 | 0 | tt | extracted | met |
-| threshold_half | 0.45 to 0.55 | 0.502 | tt | extracted | met |
-| detect_hit | hit = 1 | 1 in all 32 runs, smallest hit margin 45.3 mV | ss_hot sample 8, 4 corners x 8 samples | extracted | met |
-| detect_quiet | false_alarm = 0 | 0 in all 32 runs, smallest quiet margin 75.5 mV | ff_hot sample 5, 4 corners x 8 samples | extracted | met |
+| threshold_half | 0.45 to 0.55 | 0.512 | tt | extracted | met |
+| detect_hit | hit = 1 | 1 in all 32 runs, smallest hit margin 52.1 mV | ss_hot sample 7, 4 corners x 8 samples | extracted | met |
+| detect_quiet | false_alarm = 0 | 0 in all 32 runs, smallest quiet margin 127.1 mV | ss_hot sample 3, 4 corners x 8 samples | extracted | met |
 | vga_step | at most 0.5 dB | 0.192 dB | ff_hot | schematic, extracted core as load | met |
-| vga_gain | at most 2.5 dB | 1.010 dB | ff_hot | schematic, extracted core as load | met |
-| vga_bandwidth | at least 200 MHz | 231.3 MHz | ss_hot | schematic with wire loads | met |
-| windows_linearity | at most 10% | 4.09% | ss_hot | extracted | met |
-| residual_offset | within 1 mV, 3-sigma | 0.79 mV | ss_cold, 30 samples | extracted | met |
-| residual_offset_stretch | within 0.5 mV, 3-sigma | 0.79 mV | ss_cold, 30 samples | extracted | stretch, missed |
-| input_noise | at most 8 nV/rtHz | 7.61 nV/rtHz | ss_hot | extracted, a .noise estimate of the whole chain with the gate open | met |
-| input_noise_stretch | at most 4 nV/rtHz | 7.61 nV/rtHz | ss_hot (5.85 at best) | extracted | stretch, missed |
-| supply_current | at most 6 mA | 2.58 mA | tt | extracted | met |
+| vga_gain | at most 2.5 dB | 1.170 dB | ff_hot | schematic, extracted core as load | met |
+| vga_bandwidth | at least 200 MHz | 231.2 MHz | ss_hot | schematic with wire loads | met |
+| windows_linearity | at most 10% | 3.85% | ss_hot | extracted | met |
+| residual_offset | within 1 mV, 3-sigma | 0.335 mV | ss_cold, 30 samples (0.283 at ff_hot) | extracted | met |
+| residual_offset_stretch | within 0.5 mV, 3-sigma | 0.335 mV | ss_cold, 30 samples | extracted | stretch, met |
+| input_noise | at most 8 nV/rtHz | 6.51 nV/rtHz | ss_hot (5.31 at best) | extracted, a .noise estimate of the whole chain with the gate open | met |
+| input_noise_stretch | at most 4 nV/rtHz | 6.51 nV/rtHz | ss_hot | extracted | stretch, missed |
+| supply_current | at most 6 mA | 2.59 mA | tt | extracted | met |
 | cmfb_phase_margin | at least 50 deg | 60.7 deg | ff_hot | schematic leaves | met |
-| servo_phase_margin | at least 50 deg | 83.6 deg | ff_hot | schematic leaves | met |
-| startup | at most 5 us | 1.30 us | ff_hot | extracted | met |
-| model_agreement | at most 5% | 2.41% | ss_hot (0.97% at ff_hot) | model against extracted | met |
+| servo_phase_margin | at least 50 deg | 83.7 deg | ff_hot, worst of both loops on both tails | schematic leaves | met |
+| startup | at most 5 us, every node within 20 mV of its operating point | 2.21 us | ff_hot | extracted | met |
+| model_agreement | at most 5% | 1.23% | ff_hot | model against extracted | met |
 | model_cycles | at least 100 | 100 | every corner | model | met |
-| sequencer_bench, sequencer_bench_checks | 0 failures, at least 100 checks | 0 failures in 105,810 checks | no corner | sequencer RTL and model | met |
+| sequencer_bench, sequencer_bench_checks | 0 failures, at least 100 checks | 0 failures in 495,351 checks | no corner | sequencer RTL and model | met |
 | sequencer_reset | 0 unknown outputs | 0 | no corner | sequencer RTL in Icarus | met |
-| sequencer_routed, _setup, _hold, _derate | 0 violations, slack at least 0, derate at least 5% | 0, 0.193 ns, 0.156 ns, 5% | ss_n40C_1v60 and ff_n40C_1v95 | routed sky130hd netlist | met |
-| tie_release_stored (own) | at most 0.1 mV | 0.0099 mV | ff_hot | schematic, extracted core as load | met |
-| vga_gain7_mismatch (own) | within 0.5 dB, 3-sigma | 0.42 dB | ss_hot, 30 samples | schematic, extracted core as load | met |
+| sequencer_routed, _setup, _hold, _derate | 0 violations, slack at least 0, derate at least 5% | 0, 0.237 ns, 0.122 ns, 5% | ss_n40C_1v60 and ff_n40C_1v95 | routed sky130hd netlist | met |
+| tie_release_stored (own) | at most 0.1 mV | 0.0095 mV | ff_hot | schematic, extracted core as load | met |
+| vga_gain7_mismatch (own) | within 0.5 dB, 3-sigma | 0.40 dB | ss_hot, 30 samples | schematic, extracted core as load | met |
 | comparator_offset (own) | within 5 mV, 3-sigma | 4.18 mV | tt, 30 samples | schematic | met |
 | comparator_kickback (own) | at most 2 mV | 1.20 mV | ff_hot | schematic | met |
 | gain_change_quiet, _hit, _held (own) | no false alarm, a hit, g held | 0, 1, 0 | tt and ss_hot | extracted | met |
 | model_hits, model_quiet (own) | 50 of 50 hits, no false alarm | 50, 0 | every corner | model | met |
-| gmr_phase_margin (own) | at least 50 deg | 180 deg, loop gain under 0 dB | every corner | schematic | met |
-| icm_phase_margin (own) | at least 50 deg | 94.8 deg | tt | schematic leaves | met |
-| vcmi_phase_margin (own) | at least 50 deg | 180 deg, loop gain under 0 dB | every corner | schematic | met |
-| core_linearity (own, int_core) | at most 10% | 3.05% | ss_hot | extracted, int_core alone | met |
+| gmr_gain_margin (own) | at least 6 dB | 7.50 dB | ff_hot | schematic | met |
+| icm_phase_margin (own) | at least 50 deg | 96.9 deg | ss_cold | schematic leaves | met |
+| vcmi_impedance_peaking (own) | at most 6 dB | 3.06 dB | ff_hot | schematic | met |
+| vcmi_step_overshoot (own) | at most 50% | 37.0% | ff_hot | schematic | met |
+| vcmi_step_settle (own) | at most 1 us | 355 ns | ss_hot | schematic | met |
+| powerup_quiet, powerup_hit (own) | no false alarm in the first cycle, a hit in the second | 0, 1 | every corner | extracted | met |
+| powerup_hold_cm (own) | at most 50 mV | 43.9 mV | ss_cold | extracted | met |
+| blanking_shift (own) | at most 5 mV | 0.175 mV | ss_hot | extracted | met |
+| core_linearity (own, int_core) | at most 10% | 2.83% | ss_hot | extracted, int_core alone | met |
 
-All four planted faults of that configuration were caught (226 s): the g0
+All six planted faults of that configuration were caught (770 s): the g0
 shunt gate in phase by vga_step, the series switches left closed by
-tie_release_stored, the inverted g2 switch by model_hits, and the early
-strobe by sequencer_bench.  The layout fault is caught by LVS in the int_core
-configuration.
+tie_release_stored, the inverted g2 switch by model_hits, the start-up device
+left off by startup, and the early strobe and the inputs loaded through the
+whole of az by sequencer_bench.  The layout fault is caught by LVS in the
+int_core configuration.
 
-`signoff run --release` was run once on each configuration of revision
-4a50d4a, on this machine: regal_echo SIGNOFF PASS (15.4 minutes with `-j 8`),
-int_core SIGNOFF PASS (2 minutes) and crossings SIGNOFF PASS (vga_step
-0.440 dB, vga_gain 1.51 dB, residual offset 0.70 mV at 3 sigma and linearity
-4.87%, all at ss_lowrc).  The entries of `signoff/pending` are the project's
-own budgets of the plan, which the sign-off does not judge.
+The same CI run signed off the other two configurations: int_core SIGNOFF
+PASS (DRC in both decks, LVS, extraction, core_linearity 2.03 to 2.83%, its
+layout fault caught by LVS) and crossings SIGNOFF PASS (vga_step 0.435 dB,
+vga_gain 1.71 dB, residual offset 0.299 mV at 3 sigma and linearity 4.54%,
+all at ss_lowrc).  CI (`.ci/run` from a clean clone
+of revision 20c6ca4 with an empty HOME, beside a copy of the shared folder, on 8
+cores) took 64.9 minutes of wall time and 385 CPU-minutes: the builds,
+the three sign-offs and 140 passed tests, with exit code 0.  That is over
+the 30 minutes that CI aims at (see CPU time below).
 
-CI (`.ci/run` from a clean clone of revision e0383eb with an empty HOME, on
-8 cores) took 19.3 minutes of wall time and 116 CPU-minutes: the builds, the
-three sign-offs (crossings, int_core and regal_echo, each SIGNOFF PASS, with
-regal_echo's four faults caught in 231 s) and 89 passed tests.
+The leakage pulse of the blanking bench, 100 mV x 1 ns at the end of every
+tx clock, moves out32 by 44.3 mV at tt and 34.4 mV at ss_hot with the plate
+switch held open (`make blanking-off` on revision e06dee5), against 0.023
+and 0.175 mV with blanking.
 
-The detection bench at tt gives an output of 285 mV after 32 windows with the
-drawn core, and the threshold is set once to 143 mV, half of the 286 mV
-measured when it was set.  The threshold is centred on vcm, the integrator's
+The detection bench at tt gives an output of 279 mV after 32 windows with
+the redrawn core, and the threshold stays at 143 mV, half of the 286 mV
+measured with the first drawn core when it was set.  The threshold is centred on vcm, the integrator's
 common mode, because the comparator's signal and threshold pairs share one
 tail.  The datasheet is `doc/datasheet.rst`, and its plots in `doc/img` are
 made by `make plots` (`tools/plots.py`) from the run folders of a sign-off
@@ -118,21 +126,25 @@ bias lines between them.  `make layout` writes the GDS into `build/gds`.
 | integration, hold and dump caps | side-by-side MIM pairs with the same neighbours |
 | corrp/corrn and hp/hn | straight from gm_int into az_servo, mirrored (hp dp intp, corrp, corrn, intn dn hn), two tracks apart |
 | buffers, delay chains, decode and steering drivers | bottom row of gm_int, the far edge from the caps, inside a substrate tap ring |
+| servo controls (dump, full_tail, the dump-alone decode) | far right of az_servo inside a substrate tap ring; dump and full_tail reach the servo under gm_int |
+| hold-loop tails and hold switches | the small tail XMSS beside the full tail XMST, the two hold switches side by side next to XMR |
 | ports | labelled on metal in the top cell of each of the four cells |
 
 `signoff run signoff/int_core.toml` (kind analog) checks DRC in the KLayout
 deck and Magic's full rules, LVS with netgen and a capacitance-only
 extraction, and holds the project's own row core_linearity (the 32-window
-output of int_core alone within 10% of 32 steps) at the four corners. In CI of
-revision 5d8a3ad it ended in SIGNOFF PASS, with core_linearity at 3.05% at
-ss_hot (2.20% at best), and the planted layout fault (vcm and vcmfb swapped
-where cmfb meets gm_int) was caught by LVS.
+output of int_core alone within 10% of 32 steps) at the four corners.  The
+core was redrawn for the servo's small hold-loop tail, its hold switches and
+their controls.  In the CI run of revision 20c6ca4 it ended in SIGNOFF PASS,
+with core_linearity at 2.83% at ss_hot (2.03% at best), and the planted
+layout fault (vcm and vcmfb swapped where cmfb meets gm_int) was caught by
+LVS.
 
 | cell | area | wiring capacitance |
 |---|---|---|
-| int_core | 78,546 um2 | 2,850 fF |
+| int_core | 95,576 um2 | 3,195 fF |
 | gm_int | 39,601 um2 | 1,977 fF |
-| az_servo | 10,671 um2 | 493 fF |
+| az_servo | 18,639 um2 | 763 fF |
 | cmfb | 3,478 um2 | 156 fF |
 
 The drawn wiring costs about 9% of the step per window against the
@@ -178,16 +190,16 @@ reference (model.error_pct), the cycles run, and the hits and false alarms.
 | comparator.offset_mv, comparator.kick_held_mv | the comparator bench (`benches/comparator.sp`) |
 | comparator.threshold_mv | the detection harness's threshold |
 
-In the sign-off run of revision 4a50d4a:
+In the CI run of revision 20c6ca4:
 
 | corner | transistors, out32 | model, out32 | error | hits | false alarms | Gm/C | loss a window | capture |
 |---|---|---|---|---|---|---|---|---|
-| tt | 284.8 mV | 288.2 mV | 1.17% | 50 of 50 | 0 of 50 | 0.0386 /ns | 0.149% | 1.038 |
-| ss_cold | 245.3 mV | 249.4 mV | 1.67% | 50 of 50 | 0 of 50 | 0.0334 /ns | 0.142% | 1.013 |
-| ss_hot | 210.9 mV | 216.0 mV | 2.41% | 50 of 50 | 0 of 50 | 0.0303 /ns | 0.159% | 1.021 |
-| ff_hot | 312.2 mV | 315.3 mV | 0.97% | 50 of 50 | 0 of 50 | 0.0450 /ns | 0.169% | 1.063 |
+| tt | 279.4 mV | 276.9 mV | 0.89% | 50 of 50 | 0 of 50 | 0.0386 /ns | 0.114% | 1.025 |
+| ss_cold | 241.0 mV | 240.5 mV | 0.21% | 50 of 50 | 0 of 50 | 0.0333 /ns | 0.111% | 1.002 |
+| ss_hot | 206.5 mV | 206.3 mV | 0.07% | 50 of 50 | 0 of 50 | 0.0302 /ns | 0.129% | 1.004 |
+| ff_hot | 305.1 mV | 301.4 mV | 1.23% | 50 of 50 | 0 of 50 | 0.0449 /ns | 0.126% | 1.046 |
 
-The model reads high at every corner by 1 to 2.4%.  A capture above 1 means
+The model reads low at every corner, by 0.1 to 1.2%.  A capture above 1 means
 that the steering passes on a little more charge than Gm/C times the area
 inside the window, because the fold nodes are already charged when the gate
 opens.  The bench takes about 2 CPU-minutes a corner: the transistor cycle
@@ -248,14 +260,16 @@ start-up auto-zero for 4 periods, the first three with full_tail high.  blank
 is high for the tx clock and the two after it, and rng is clamped to 3..89,
 so a gate never falls inside a blank.
 
-In the sign-off run of revision 4a50d4a the routed sequencer had no
-violation, 0.193 ns of setup slack and 0.156 ns of hold slack with the 5%
-derate read back from the flow's final SDC.  The flow takes about 150
-CPU-seconds and two minutes of wall time.  seq_bench ran 105,810 checks with
-no failure, on two hit cycles and nine silent ones, and seq_reset found no
-unknown output after reset.  The earlier sequencer, kept as
-`tests/cases/sequencer_reference.sv`, and this one give the same outputs on
-every clock of a 166,742-clock comparison (`tests/test_seq_schedule.py`).
+In the CI run of revision 20c6ca4 the routed sequencer had no violation,
+0.237 ns of setup slack at ss_n40C_1v60 and 0.122 ns of hold slack (the
+removal check from the synchroniser at ff_n40C_1v95), with the 5% derate read
+back from the flow's final SDC.  seq_bench ran 495,351 checks with no failure:
+the power-up schedule clock for clock, rng at 0, 1, 2, 3, 22, 23, 89, 90 and
+127, and rng and gain changed in the first, middle and last clock of az and
+in the clock after.  seq_reset found no unknown output, blank and full_tail
+included, over 96 reset points.  `tests/cases/sequencer_reference.sv` is an
+independent model of the same schedule, and the two give the same outputs on
+all 168,100 clocks of `tests/test_seq_schedule.py`.
 
 ## Mismatch yield
 
@@ -294,15 +308,20 @@ offset with 30 samples at the two slow crossings.
 
 | crossing | detect hit, quiet | out32 | vga_step | vga_gain | bandwidth | linearity | noise | startup | kickback, comparator without dummies |
 |---|---|---|---|---|---|---|---|---|---|
-| ff_cold | 1, 0 | 364 mV | 0.24 dB | 0.64 dB | 370 MHz | 3.25% | 5.83 nV/rtHz | 1.26 us | 2.33 mV (missed) |
-| ff_lowv | 1, 0 | 290 mV | 0.17 dB | 1.31 dB | 336 MHz | 5.63% | 7.48 nV/rtHz | 1.25 us | 2.39 mV (missed) |
-| ss_lowrc | 1, 0 | 292 mV | 0.44 dB | 1.51 dB | 308 MHz | 4.87% | 7.19 nV/rtHz | 1.18 us | 2.55 mV (missed) |
-| ff_highrc | 1, 0 | 217 mV | 0.37 dB | 0.38 dB | 262 MHz | 3.26% | 8.37 nV/rtHz (missed) | 1.43 us | 1.92 mV |
-| ss_highv | 1, 0 | 272 mV | 0.19 dB | 0.52 dB | 252 MHz | 2.79% | 5.89 nV/rtHz | 1.25 us | 2.04 mV (missed) |
-| sf_hot | 1, 0 | 253 mV | 0.07 dB | 0.72 dB | 283 MHz | 4.21% | 7.59 nV/rtHz | 1.20 us | 1.91 mV |
-| fs_hot | 1, 0 | 244 mV | 0.15 dB | 0.79 dB | 265 MHz | 5.68% | 7.37 nV/rtHz | 1.33 us | 2.15 mV (missed) |
+| ff_cold | 1, 0 | 364 mV | 0.24 dB | 0.64 dB | 370 MHz | 3.25% | 4.70 nV/rtHz | 1.26 us | 2.33 mV (missed) |
+| ff_lowv | 1, 0 | 290 mV | 0.17 dB | 1.31 dB | 336 MHz | 5.63% | 6.11 nV/rtHz | 1.25 us | 2.39 mV (missed) |
+| ss_lowrc | 1, 0 | 292 mV | 0.44 dB | 1.51 dB | 308 MHz | 4.87% | 6.23 nV/rtHz | 1.18 us | 2.55 mV (missed) |
+| ff_highrc | 1, 0 | 217 mV | 0.37 dB | 0.38 dB | 262 MHz | 3.26% | 6.33 nV/rtHz | 1.43 us | 1.92 mV |
+| ss_highv | 1, 0 | 272 mV | 0.19 dB | 0.52 dB | 252 MHz | 2.79% | 4.84 nV/rtHz | 1.25 us | 2.04 mV (missed) |
+| sf_hot | 1, 0 | 253 mV | 0.07 dB | 0.72 dB | 283 MHz | 4.21% | 6.31 nV/rtHz | 1.20 us | 1.91 mV |
+| fs_hot | 1, 0 | 244 mV | 0.15 dB | 0.79 dB | 265 MHz | 5.68% | 6.21 nV/rtHz | 1.33 us | 2.15 mV (missed) |
 
-Every crossing meets the specification's rows but one: the input noise at ff_highrc is 8.37 nV/rtHz against 8.  The phase margins are at least
+The noise column comes from the noise bench alone at each crossing on
+revision 20c6ca4 (`signoff sim signoff/sweep/crossings.toml noise`); the noise
+figures of the first run, up to 8.37 nV/rtHz at ff_highrc, were read from a
+transient-fallback operating point and were wrong.  The other columns come
+from the run of revision 5d8a3ad described below.  Every crossing meets the
+specification's rows.  The phase margins are at least
 59.5 degrees (cmfb), 83.5 (servo) and 94.0 (icm), supply current at most
 3.3 mA and the stored tie charge at most 0.011 mV.  The comparator's own
 kickback row missed at five crossings in that run.  With the eighth-size
@@ -332,45 +351,32 @@ at ss_lowrc a residual offset of 0.70 mV 3-sigma and a linearity error of
 
 ## CPU time
 
-Measured as user plus system time of `signoff sim signoff/regal_echo.toml
-BENCH --corner tt --samples 0` on revision f274c88, one run a bench, four at a
-time on 8 cores, with int_core extracted where the bench uses it.
+Wall time of each run inside the sign-off of the CI run of revision 20c6ca4,
+eight runs at a time on 8 cores, so each figure is somewhat above the run's
+CPU time alone.  int_core is extracted where the bench uses it.
 
-| bench | CPU at tt | budget per run | runs in a sign-off |
+| bench | runs | wall time a run | core-minutes |
 |---|---|---|---|
-| detect | 168 s | 90 s | 33 |
-| offset | 46 s | 30 s | 120, and 30 in the crossings |
-| windows | 107 s | 60 s | 4, and 1 in the crossings |
-| vga_gain | 27 s | 30 s | 4, and 2 in the crossings |
-| vga_gain7 | 15 s | 30 s | 60 |
-| comparator | 12 s | 15 s | 60 |
-| startup | 25 s | 60 s | 4 |
-| tie_release | 24 s | 30 s | 4 |
-| supply | 19 s | 60 s | 1 |
-| noise | 10 s | 10 s | 4 |
-| vga_bw | 10 s | 10 s | 4 |
-| servo_loop | 7 s | 10 s | 4 |
-| icm_loop | 4 s | 10 s | 4 |
-| cmfb_loop | 4 s | 10 s | 4 |
-| headroom | 4 s | 10 s | no row |
-| vcmi_loop | 3 s | 10 s | 4 |
-| gmr_loop | 3 s | 10 s | 4 |
+| detect | 33 | 237 s | 130 |
+| offset | 120 | 62 s | 124 |
+| powerup | 4 | 195 s | 13 |
+| comparator | 64 | 10 s | 11 |
+| blanking | 2 | 277 s (three transients) | 9 |
+| gain_change | 2 | 188 s | 6 |
+| vga_gain7 | 60 | 6 s | 6 |
+| windows | 4 | 66 s | 4 |
+| startup | 4 | 25 s | 2 |
+| tie_release, vga_gain, servo_loop, vcmi_out, noise, supply, cmfb_loop, vga_bw, icm_loop, gmr_loop | 37 | 0 to 19 s | 5 |
 
-The benches added since were measured on revision a26e3cb or just before it,
-with other runs beside them:
-
-| bench | CPU at tt | budget per run | runs in a sign-off |
-|---|---|---|---|
-| model | 123 s (about 2 minutes at each corner) | 300 s | 4, and 4 for its fault |
-| gain_change | 77 s alone, 88 to 93 s beside another run | 90 s | 2 |
-| detect | 68 s alone | 90 s | 33 |
-| seq_flow | 148 to 178 s, 111 to 133 s of wall time | 600 s | 1 |
-| seq_bench | 2.4 s | 10 s | 1, and 1 for its fault |
-| seq_reset | 3.5 s | 10 s | 1 |
-
-offset and windows are over their budgets since the core is extracted: its
-flat netlist has 246 devices and 677 capacitors.  detect alone now fits its
-budget.  The whole CI run is given under Results.
+The sign-off of signoff/regal_echo.toml took 2604 s for its rows, about
+311 core-minutes of runs besides the model and the sequencer's commands.
+detect is 1.5 times as slow as on revision 89a80db on the same machine and
+load (one run at tt, 216 s against 318 s of wall time beside a CI run): the
+blank edges every period cost about 12%, the longer start-up and the run
+past it about 10%, and the redrawn core and controls the rest.  A first
+harness that forced 100 ps steps around every tx clock cost another 34% and
+was dropped.  The whole CI run is over its 30-minute aim, which stands in
+`signoff/pending` (ci_time).
 
 ## Status
 
@@ -444,7 +450,7 @@ covers.
 | drawn core | `signoff/int_core.toml` with the locked kind, kit and corners in `signoff/int_core.limits.toml` |
 | open items | `signoff/pending`, printed by CI |
 | planted faults | `tests/faults/`: the g0 shunt gate driven in phase (caught by vga_step), the series switches left closed during tie (caught by tie_release_stored), the stage 1 degeneration switch driven from the inverted g2 (caught by model_hits, through the model's parameters), the bias loop's start-up device left off (caught by startup), vcm and vcmfb swapped in the core's wiring (caught by LVS of int_core), the strobe one clock early and range and gain loaded through the whole of az in the sequencer (both caught by sequencer_bench) |
-| project tests | `tests/`: the sequencer's self-checking bench in Icarus (rng 0, 22, 23, 89, 90, 127, a step from 80 to 10, gain requests in mid-cycle, reset), its schedule against the earlier design, the reset test and the flow's report reading, the detection and gain change harnesses, the model bench's fits and the model records' spreads, the settling script of the startup bench, `benches/figures.py` (worst step, gain, margin and loss of vga_gain and windows), `benches/noise_shares.py` (each block's share of the noise) and `benches/loop_break.py` (opens a loop inside a cell for the loop benches) |
+| project tests | `tests/`: the sequencer's self-checking bench in Icarus (the power-up schedule, rng 0 to 3, 22, 23, 89, 90 and 127, a step from 80 to 10, gain and range requests in and around az, reset), its schedule against an independent model, the reset test and the flow's report reading, the detection harness and its breakpoints for the detect, gain change and power-up decks, the model bench's fits and the model records' spreads, the settling and window script of the startup bench, `benches/op_check.py` (transient fallback and cap-held levels), `benches/loop_break.py` on a loop with a known answer, `benches/figures.py`, `benches/noise_shares.py` and the windows curve of `tools/plots.py` |
 | design review | `doc/design_review.rst` |
 | design failures | `doc/failures.rst` |
 
