@@ -93,6 +93,21 @@ cores) took 64.9 minutes of wall time and 385 CPU-minutes: the builds,
 the three sign-offs and 140 passed tests, with exit code 0.  That is over
 the 30 minutes that CI aims at (see CPU time below).
 
+The input noise at 10 MHz is 5.39, 5.31, 6.51 and 5.86 nV/rtHz at tt,
+ss_cold, ss_hot and ff_hot, with the VGA's share of the noise power 53, 57,
+56 and 52% and the extracted core the rest (noise, same CI run).  On the
+schematic core the core's part splits into about 38% transconductor, 5%
+gc and 4% CMFB sources at tt.
+
+The residual offset's terms were broken down at ss_cold on the extracted core
+with the 30 samples of the offset bench, run outside the sign-off before
+stage 1's new devices moved behind its signal path: the hold loop's current
+at the end of az is 79 nA sigma (17 uV at the input), the part correlated
+with the untrimmed offset 11 uV, the blanking switch's injection 1 uV, the
+stored-current error from injection and droop about 37 uV, and a charge per
+window from the gate edges in gm_int's steering 71 uV, all at 1 sigma.  The
+droop from the first to the last gate of the cycle is 65 uV sigma.
+
 The leakage pulse of the blanking bench, 100 mV x 1 ns at the end of every
 tx clock, moves out32 by 44.3 mV at tt and 34.4 mV at ss_hot with the plate
 switch held open (`make blanking-off` on revision e06dee5), against 0.023
