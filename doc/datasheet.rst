@@ -82,7 +82,8 @@ port       direction  function
 =========  =========  ==========================================================
 clk        in         333.33 MHz, one period of the radar is 90 clocks
 rst_n      in         reset, active low, asserted asynchronously and released
-                      through a two-flop synchroniser
+                      through a two-flop synchroniser, only after vdd and
+                      ibias have settled
 rng[6:0]   in         gate position in clocks after tx, clamped to 3..89
 gain[2:0]  in         gain request, taken at the start of az only
 tx         out        transmit pulse, one clock at count 0 of every period
@@ -102,17 +103,26 @@ It reads its parameters from the file given as ``+model_params=FILE``.
 Operating conditions
 --------------------
 
-==========================  ======================================
+==========================  ==============================================
 condition                   value
-==========================  ======================================
+==========================  ==============================================
 supply                      1.62 to 1.98 V
 temperature                 -20 to 85 C
 bias reference              20 uA into ibias
 source impedance            100 ohm each side
-echo at the input           8 mV differential, 1 ns, every 270 ns
+echo at the input           8 mV differential, 1 ns, every 270 ns,
+                            starting 0.25 ns after gate rises
 threshold                   143 mV differential, centred on 0.485 vdd
 integrator common mode      vcm = 0.485 vdd
-==========================  ======================================
+==========================  ==============================================
+
+Every detection figure in this datasheet takes the echo at that place in the
+gate, with 100 ps edges on both.  The VGA delays and widens the echo, so an
+echo that arrives later in the gate is integrated only in part.  An 8 mV echo
+in the last nanosecond of the gate is not detected at ss_hot.  Gate positions
+step by one clock, the width of the gate, so an echo that arrives near the
+boundary between two positions is cut short at either of them and can be
+missed at the slow corners.
 
 Sequence
 --------
@@ -124,6 +134,15 @@ CMFB nulls the dump current with gc conducting and the coupling caps' inner
 plates settle at vcmi, and then runs a start-up auto-zero of 4 periods.  The
 hold loop has its full tail in the first three of them and its small tail in
 the last, so the start-up auto-zero ends like every later one.
+
+rst_n must be released only after vdd and ibias have settled, as in the
+power-up testbench, which releases it 0.5 us after both ramps end.  The
+start-up auto-zero stores the chain's offset at the bias of the moment.  When
+rst_n was released while ibias was still rising, at ss_cold, the start-up
+auto-zero ended with the hold common mode far below vcm and the next
+auto-zero did not bring it back.  With mismatch the stored correction was
+then wrong enough for a cycle without echo to fire.  A power-on reset that
+watches vdd alone is therefore not enough.
 
 ==================  ==========================================  ============
 phase               when                                        length

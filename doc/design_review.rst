@@ -10,6 +10,7 @@ the drawn core was read again, which gave F1 to F8.  The signed-off channel
 was read once more, bench by bench, with the drawn core measured and the
 noise and residual offset broken down by device, which gave C1 to C17, and
 the plan for power-up and transmit blanking was read, which gave N1 to N8.
+The conditions that a chip team sets at the channel's pins gave D1.
 The last column says which run covers a finding today and which run is still
 to come.
 
@@ -381,3 +382,9 @@ to come.
      - serious
      - rng is clamped to 3..89.
      - seq_bench checks that gate and blank never overlap.
+   * - D1
+     - rst_n released while ibias still rises leaves a wrong correction and
+       false alarms; an echo late in the gate is integrated only in part.
+     - serious
+     - The datasheet states both conditions.
+     - reading.
